@@ -1,0 +1,15 @@
+incilock chain, backscatter switch running
+.param p404=75u p408=75u bs_en=1
+.include benches/chain.spice
+.tran 0.1n 16.2u 0 0.1n
+
+.control
+set num_threads=1
+save v(clk_out) v(xdut.xcore.pulse) i(vvdd) v(xdut.bs_drive)
+run
+wrdata clk_out.txt v(clk_out)
+wrdata pulse.txt v(xdut.xcore.pulse)
+wrdata supply.txt i(vvdd)
+wrdata switch.txt v(xdut.bs_drive)
+.endc
+.end

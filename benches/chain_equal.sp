@@ -1,0 +1,14 @@
+incilock chain, equal tones
+.param p404=75u p408=75u bs_en=0
+.include benches/chain.spice
+.tran 0.1n 16.2u 0 0.1n
+
+.control
+set num_threads=1
+save v(clk_out) v(xdut.xcore.pulse) i(vvdd)
+run
+wrdata clk_out.txt v(clk_out)
+wrdata pulse.txt v(xdut.xcore.pulse)
+wrdata supply.txt i(vvdd)
+.endc
+.end

@@ -1,0 +1,14 @@
+incilock chain, tones 6 dB apart
+.param p404=120u p408=30u bs_en=0
+.include benches/chain.spice
+.tran 0.1n 16.2u 0 0.1n
+
+.control
+set num_threads=1
+save v(clk_out) v(xdut.xcore.pulse) i(vvdd)
+run
+wrdata clk_out.txt v(clk_out)
+wrdata pulse.txt v(xdut.xcore.pulse)
+wrdata supply.txt i(vvdd)
+.endc
+.end

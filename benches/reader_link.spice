@@ -1,0 +1,16 @@
+* incilock reader link
+.subckt reader_link rf_p rf_n p404=75u p408=75u
+
+* two tones behind one 50 ohm source resistance
+v404 tone1 0 sin(0 {sqrt(8*50*p404)} 404e6 0 0 90)
+v408 tone2 tone1 sin(0 {sqrt(8*50*p408)} 408e6 0 0 90)
+rsource tone2 port 50
+
+* coupled coils, sized by python3 -m incilock.link at tt
+* (k = 0.19784, ctune = 4.6061 pF)
+ctune port primary 4.6061p
+lprimary primary 0 33.5n
+lcoil coil rf_n 33.5n
+rcoil rf_p coil 4.60
+kcoupling lprimary lcoil 0.19784
+.ends reader_link

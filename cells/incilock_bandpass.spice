@@ -1,0 +1,16 @@
+* incilock bandpass
+.subckt incilock_bandpass in out vss
+
+* low-pass at 15 MHz, 10.0 kohm and 1.06 pF
+xr1 in mid vss sky130_fd_pr__res_high_po w=1 l=29.6
+xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+
+* high-pass at 2.5 MHz, 1.50 pF and 42.4 kohm
+* C2 is three times the amplifier's 0.5 pF input to limit the divider loss
+xc2 mid out sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xr2 out vss vss sky130_fd_pr__res_high_po w=1 l=129.3
+
+* wire loads
+cw_mid mid vss 5f
+cw_out out vss 5f
+.ends incilock_bandpass

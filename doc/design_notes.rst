@@ -1,0 +1,126 @@
+Design notes
+============
+
+Each note is a design failure met while the chain was brought up, with its cause and the fix that
+the cells and benches now carry.
+
+Rectifier and reader link
+-------------------------
+
+No model for a short low-threshold PMOS
+   pfet_01v8_lvt has no model under L = 0.35 um ("could not find a valid modelname"). The
+   rectifier's PMOS use L = 0.35 um, and the gm/ID tables skip pfet_01v8_lvt at 0.15 um.
+
+Switch far too deep, then too shallow at ff_hot
+   An nfet_01v8 of 0.6/0.15 um across the coil gave 6.3 dB, and 0.42/0.45 um gave 1.8 dB. 0.42/0.2 um
+   gave 3.5 dB at tt but 2.97 dB at ff_hot, where the detuned tank leaves the switch a smaller share
+   of the loss. The switch is 0.42/0.18 um, which gives 3.62 dB at tt, 5.71 dB at ss_cold and
+   3.11 dB at ff_hot.
+
+Detuned tank hidden by the link
+   With C_R at 4.0 pF the loaded tank read 4.11 pF against the 4.59 pF that resonates the coil at
+   406 MHz, and the link, sized for that tank, still delivered power. C_R is now 4.48 pF, so the
+   loaded tank reads 4.59 pF. The tuned tank delivers less to the rectifier (28 uW against 38 uW),
+   because a tuned tank's voltage is set by the coil's own loss, and vdc fell from 1.24 V to
+   0.98 V.
+
+Band-pass loaded by the amplifier
+   The high-pass section with 0.5 pF of load moved the band to about 1.3 to 15.7 MHz, with a gain
+   of 0.57 at 4 MHz. The high-pass capacitor is three times the amplifier's input.
+
+Rectifier collapse at ss_cold and ff_hot (open)
+   vdc falls to 0.16 V at ss_cold and 0.31 V at ff_hot, and the rectifier input power to 4 to
+   7 uW. Both corners fail, the fast one included, so the thresholds of design review finding 7 are
+   not the whole cause. The MIM corner moves C_R by about 11 %, which detunes the tank by about
+   6 %, that is about 1.7 half-bandwidths at its loaded Q of about 15, while the link keeps its tt
+   values. A DC gate bias of 0.25 pF and about 465 kohm on each gate raised ss_cold's vdc only to
+   0.30 V and cost 0.23 V at tt, so it was taken out. The fix needs a tank whose tuning moves less
+   with the MIM corner or a lower loaded Q.
+
+Amplifier
+---------
+
+Slow start-up
+   With a 2.1 pF coupling capacitor and 1.3 Mohm of feedback resistance, settle_us was 4.7 us at
+   ff_hot, because the capacitor charges through the resistor. 0.52 pF and 360 kohm settle in 1.1
+   to 1.4 us.
+
+Input too heavy
+   With 1 pF and 0.7 Mohm the input was 47 to 57 kohm at 4 MHz and cost 1.6 dB at the band-pass
+   output. 0.52 pF and 360 kohm give 68 to 114 kohm and 0.1 to 0.9 dB.
+
+Phase margin lost to a large feedback resistor
+   1 Mohm with 0.52 pF gave 49 to 53 degrees, because a larger resistor lowers the output pole
+   against the loop's crossing. 360 kohm gives 70 to 85 degrees.
+
+Loop gain sign
+   The first loop-gain formula, Ti = -iy/ix, put the loop phase at +90 degrees. With the test
+   currents' directions of amp_loop the return ratio is Ti = iy/ix, which matches a scratch copy of
+   the cell broken by a real series source.
+
+False edges in amp_floor
+   Thresholds taken from the measured levels collapsed when one period stayed high, and the bench
+   printed edges and rise times that were not there. Thresholds are at vdd/2, and rise and fall
+   are printed only for a clean full-swing set of edges.
+
+Ring, pulse generator and divider
+---------------------------------
+
+Frequency moving with vdd
+   With the capacitor swinging to vdd, f0 moved about 1.28 and 0.8 times at the corners, because
+   the MIM also moves by up to 15 % once its edge term is counted. Each stage node is clamped by
+   two stacked diode-connected NMOS, so the swing that sets the delay is two gate-source drops.
+   These rise at ss and cold, where the MIM is low, and f0 stays within about 6 %.
+
+Pulse wider than T0
+   W = 8 um clamps and a 1 um detector added about 18 fF to each node and made the pulse 1.35 T0
+   wide. Smaller clamp and detector devices bring the load outside the MIM to about 11 fF, and the
+   delay cell's MIM is sized so that its whole node capacitance is a third of the stage's.
+
+Extra ring edges from strong injection
+   With R_S of 20 or 56 kohm the pulse pulled stage 2's node through its trip point while it sat
+   on the high clamp, which added ring edges near f0 and left holes in the lock map. R_S of about
+   110 kohm removed them at tt.
+
+Transmission-gate divider racing through
+   The first divider, static transmission-gate latches clocked by osc and a locally inverted
+   clock, let both latches open together while the clocks crossed, so clk_out followed osc at
+   ss_cold and skipped edges at tt. The divider is now an edge-triggered six-NAND flip-flop, which
+   needs no inverted clock.
+
+Divider toggling twice in coarse time steps
+   With minimum-length gates the flip-flop switched within one 1 ns time step of the lock-range
+   runs, and ngspice resolved its internal race wrongly and toggled twice on one osc edge. At
+   0.5 ns and below it divided correctly. The flip-flop's gates are 1 um long, which gives delays of
+   a few ns, far inside the 125 ns half period, and the lock-range runs are correct at 1 and 2 ns
+   steps.
+
+Benches
+-------
+
+Parameters inside .control
+   .csparam does not work inside .control. It must stand in the netlist, after .tran.
+
+Measures printed as figures
+   Every meas prints its own name = value line, which signoff reads as a figure. Measures that only
+   feed a printed figure are sent to /dev/null.
+
+Plot names under signoff
+   Plot numbering differs when signoff runs a deck, so a deck that runs several analyses keeps
+   the name of each plot from $curplot. Inside let, < and > are read as redirection, so lt and gt
+   are used.
+
+Backscatter depth inside the chain run
+   The rectifier's input power was taken from the chain run itself, as the tag's input power less
+   the switch channel's, averaged over the switch's closed and open half periods. The estimate
+   agrees with ammeters to five digits when the switch is held, but in the running chain it read
+   67 % at tt, 116 % at ss_cold and 2 % at ff_hot, because the rectifier's coupling and storage
+   capacitors move more energy between the two half periods than the rectifier dissipates. The
+   depth is judged with the switch held (backscatter_depth, at every corner), and the chain run
+   only has to show that the switch gate toggles with clk_out.
+
+Tag input power from one terminal
+   The first backscatter_depth took the power as v(rf_p, rf_n) times the current into rf_p. Part
+   of the rectifier's current returns through vss, so the power is now summed over both coil
+   terminals against vss. The held-switch figures moved by less than 0.1 %, but the chain's
+   half-period estimate depended on it.

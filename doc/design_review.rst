@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation. Each row below is a
+fault that the review showed with a concrete failing case, the fix that the design carries, and the
+bench or test that covers it. Rows 12 to 16 come from a second reading of the plan and the
+specification, and each was checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The locked corners paired high MIM with 1.62 V and low MIM with 1.98 V, which cancels the
+       ring's frequency spread (0.97 and 1.05 times), so a window of 3.75 to 4.32 MHz passed CI.
+     - high
+     - ss_cold carries low resistors and MIM, ff_hot high ones, so f0 moves furthest at the
+       locked corners. Mismatch is drawn at those two corners.
+     - lock_range_low, lock_range_high and their mismatch rows; the crossing runs outside CI
+       (pending until recorded).
+   * - 2
+     - f0 was budgeted at 4.0 MHz from 1 uA and 40 fF (it is 4.6 MHz), and the lock window was
+       assumed wider above f0, while the reference paper's Section III-C bounds it above.
+     - high
+     - f0 at tt sits above 4 MHz. The window must span 1.6 in f/f0 at the weakest injection.
+     - ring_free (f0_mhz) at every corner, lockrange.
+   * - 3
+     - IM2 was budgeted as linear in input power. 3 dB less input costs 6 dB of IM2, and at ff_hot
+       with the switch on the ripple reached the amplifier under its floor.
+     - high
+     - The ripple at tt is at least 200 mV peak and 40 % of vdc peak-to-peak. The amplifier's
+       floor is taken from the rectifier and band-pass at ss_cold in switched cycles.
+     - rect_ripple (ripple and band-pass output, switch on and off), amp_floor.
+   * - 4
+     - A slow vdc (100 mV ripple on 1.5 to 2 V) lets the switched cycles' lower crest fail to
+       recharge vdc, so the ring is injected only every 500 ns.
+     - medium
+     - 100 kohm times the whole vdc capacitance, band-pass input included, is at most 0.45 us at
+       every corner.
+     - rect_ripple (tau_us and recharge in switched cycles), chain_backscatter.
+   * - 5
+     - Alternate IM2 humps of height 1 and 0.71 shift the squared edges, so the ring is pulled to
+       1.14 and 0.89 in f/f0 on alternate cycles, which an even drive never tests.
+     - medium
+     - chain_backscatter is run at every corner and is the test.
+     - lock_backscatter.
+   * - 6
+     - With nfet_01v8 and pfet_01v8, Vthn plus abs(Vthp) is about 1.73 V at ss and -20 C, over the
+       1.62 V supply, and a 20 mV input gives no edge.
+     - high
+     - The gain stage's PMOS is pfet_01v8_lvt, and the first squaring inverter is a scaled
+       replica of the gain stage.
+     - amp_startup, amp_stability and amp_floor at ss_cold.
+   * - 7
+     - pfet_01v8_lvt's threshold is about 0.68 V at ss and -20 C against a detuned crest of 0.56
+       to 0.73 V, so vdc and its ripple fall by more than 3 dB.
+     - medium
+     - A DC gate bias through the coupling capacitors where needed, and the amplifier's floor
+       taken at this corner.
+     - rect_ripple at ss_cold, every chain row at ss_cold.
+   * - 8
+     - Three delay cells drawn like ring stages give a 126 ns pulse, the whole high phase of a
+       4 MHz square, so the ring is forced rather than pulled.
+     - medium
+     - Each delay cell has the ring stage's unit current source and a third of its capacitance,
+       so the pulse is about T0 and tracks it.
+     - pulse_width (width_ratio) at every corner.
+   * - 9
+     - A search in 2 % steps that stops after two failures steps over a hole at 4.16 MHz, and 39
+       fresh ngspice runs spend 8 minutes loading the kit.
+     - medium
+     - Steps of at most 40 kHz to the specification's edges, 4 MHz must lock, each edge is the
+       first failure outwards, the passing end point is rerun half a period later, and one
+       ngspice session serves the whole search.
+     - tests/test_lockrange.py (a lock map with a hole, both start phases, step size), the
+       lockrange run time.
+   * - 10
+     - A locked run cut at 15.6 us still shows 16 edges, and a fixed count of 16 charges slips to
+       a locked 3.6 MHz run at some start phases.
+     - medium
+     - Lock is judged on a grid anchored at the first edge in the window, with
+       floor((16 us - e0) f/2) + 1 points, and a record that does not cover the window is an
+       error.
+     - tests/test_slips.py (3.6 MHz from two start phases, a record cut at 15.6 us, a gap).
+   * - 11
+     - Sixteen arrival phases 16 ns apart can miss the phase response's sharp peak by up to
+       18 % of the lock range's width, against a 10 % limit.
+     - medium
+     - The model refines the extremes to 1 ns by bisecting the arrival phase.
+     - The model and its sawtooth test (pending, not built yet).
+   * - 12
+     - An external capacitor on vdc (a regulator's usual 100 pF input capacitor) raises the
+       time constant to 10 us, so the 4 MHz ripple falls about tenfold and the clock runs free,
+       while every chain bench still passes with its bare 100 kohm load.
+     - high
+     - See the vdc row of the port table in the README. The chain benches load vdc with the
+       largest external capacitance that the table allows, besides 100 kohm.
+     - benches/chain.spice, every chain row.
+   * - 13
+     - A free-running ring within 1.7 % of 4 MHz gives 16 edges on the grid with no injection
+       at all, so a dead amplifier passes every chain row.
+     - high
+     - The chain check refuses a run whose pulse generator does not give exactly one full-swing
+       pulse per tone-difference period in the window, and then prints no slips figure.
+     - incilock/chaincheck.py, tests/test_chaincheck.py, every chain row.
+   * - 14
+     - lock_backscatter passes with a switch that gives less than 3 dB, or none at all if
+       bs_drive sticks low, because the depth only gated nothing.
+     - medium
+     - backscatter_depth holds the switch's depth, the rectifier's input power with the gate held
+       low over that with it held high, to at least 3 dB at every corner. chain_backscatter prints
+       no slips figure unless the switch gate toggles full swing on the 2 MHz grid of clk_out. The
+       per-state input power inside the chain run was tried as the depth, and was dropped, because
+       the rectifier's coupling and storage capacitors move more energy between the states than
+       the rectifier takes at ss_cold and ff_hot (readings of 2 % and 116 %).
+     - incilock/chaincheck.py, tests/test_chaincheck.py, lock_backscatter, backscatter_depth.
+   * - 15
+     - The search stopped at 3.0 and 5.0 MHz, inside a window of the planned width, so the
+       model's edges had nothing true to be compared with.
+     - medium
+     - The search goes on outwards in 2 % steps until a real failure, up to guards at 2 and
+       8 MHz, and an edge not found by then is an error. The model's edges are never clipped.
+     - tests/test_lockrange.py (an edge beyond 5 MHz, a window past the guard).
+   * - 16
+     - A swing independent of vdd cannot hold f0 within 10 %, because the MIM spread alone moves
+       f0 from 0.87 to 1.18 of its tt value, and locking 3.6 to 4.4 MHz at both extremes then
+       needs a window of 1.65.
+     - high
+     - Open. The ring's f0 over corners is measured, and the window is budgeted against the
+       whole spread of MIM, swing reference and mismatch.
+     - ring_free at every corner, lockrange (listed in signoff/pending).

@@ -1,0 +1,1 @@
+"""incilock measurement, sizing and model code."""

@@ -1,0 +1,104 @@
+"""Chain lock check"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, read_wrdata, rising_edges
+from incilock.slips import judge
+
+TONE_DIFFERENCE = 408e6 - 404e6
+FULL_SWING = 0.9
+
+
+def check_pulses(time, pulse, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
+    """Refuse a run whose pulse generator did not give one full-swing pulse per tone-difference period."""
+    check_coverage(time, window)
+    edges = rising_edges(time, pulse, vdd / 2)
+    lock = judge(edges, frequency, divide=1, window=window)
+    if lock.slips:
+        raise WaveformError(f"injection pulses slip {lock.slips} times against {frequency / 1e6:g} MHz "
+                            f"({lock.edges} pulses, {lock.expected} expected)")
+    inside = (time >= window[0]) & (time <= window[1])
+    starts = np.concatenate([[window[0]], edges[(edges >= window[0]) & (edges <= window[1])], [window[1]]])
+    peaks, floors = [], []
+    for start, stop in zip(starts[1:-1], starts[2:]):
+        span = inside & (time >= start) & (time < stop)
+        if stop - start < 0.5 / frequency or not span.any():
+            continue
+        peaks.append(pulse[span].max())
+        floors.append(pulse[span].min())
+    if not peaks:
+        raise WaveformError("no whole injection pulse in the window")
+    if min(peaks) < FULL_SWING * vdd or max(floors) > (1 - FULL_SWING) * vdd:
+        raise WaveformError(f"injection pulses are not full swing: lowest peak {min(peaks):.3f} V, "
+                            f"highest floor {max(floors):.3f} V at vdd {vdd} V")
+    return lock.edges
+
+
+def supply_power(time, current, vdd, window=WINDOW):
+    """vdd times the average current drawn from the vdd source over the window, in W."""
+    check_coverage(time, window)
+    inside = (time >= window[0]) & (time <= window[1])
+    drawn = -np.asarray(current)[inside]
+    average = np.trapezoid(drawn, time[inside]) / (time[inside][-1] - time[inside][0])
+    return vdd * average
+
+
+def check_switch(time, gate, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
+    """Refuse a run whose backscatter switch gate does not toggle with clk_out, full swing, in the window."""
+    check_coverage(time, window)
+    edges = rising_edges(time, gate, vdd / 2)
+    try:
+        lock = judge(edges, frequency, window=window)
+    except NoEdge:
+        raise WaveformError("the backscatter switch did not run: its gate never rises in the window") from None
+    if lock.slips:
+        raise WaveformError(f"the backscatter switch did not run with clk_out ({lock.edges} gate edges, "
+                            f"{lock.slips} slips against the 2 MHz grid)")
+    inside = (time >= window[0]) & (time <= window[1])
+    high, low = np.max(gate[inside]), np.min(gate[inside])
+    if high < FULL_SWING * vdd or low > (1 - FULL_SWING) * vdd:
+        raise WaveformError(f"the switch gate swings {low:.3f} to {high:.3f} V, not full swing")
+    return lock.edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Judge a chain run: injection pulses, clk_out slips and power.")
+    parser.add_argument("--backscatter", action="store_true", help="also require the switch to run with clk_out")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    if not np.isfinite(args.vdd):
+        print("error: vdd is not given", file=sys.stderr)
+        return 1
+    try:
+        print("checking injection pulses", flush=True)
+        time, (pulse,) = read_wrdata(folder / "pulse.txt")
+        pulses = check_pulses(time, pulse, args.vdd)
+        if args.backscatter:
+            print("checking that the backscatter switch runs", flush=True)
+            time, (gate,) = read_wrdata(folder / "switch.txt")
+            check_switch(time, gate, args.vdd)
+        print("judging clk_out against the tone difference", flush=True)
+        time, (clock,) = read_wrdata(folder / "clk_out.txt")
+        check_coverage(time)
+        lock = judge(rising_edges(time, clock, args.vdd / 2), TONE_DIFFERENCE)
+        time, (current,) = read_wrdata(folder / "supply.txt")
+        power = supply_power(time, current, args.vdd)
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"pulses = {pulses}")
+    print(f"edges = {lock.edges}")
+    print(f"slips = {lock.slips}")
+    print(f"core_uw = {power * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
