@@ -29,7 +29,7 @@ Band-pass loaded by the amplifier
    of 0.57 at 4 MHz. The high-pass capacitor is three times the amplifier's input.
 
 Rectifier collapse at ss_cold and ff_hot (open)
-   vdc falls to 0.16 V at ss_cold and 0.31 V at ff_hot, and the rectifier input power to 4 to
+   vdc falls to 0.17 V at ss_cold and 0.32 V at ff_hot, and the rectifier input power to 4 to
    7 uW. Both corners fail, the fast one included, so the thresholds of design review finding 7 are
    not the whole cause. The MIM corner moves C_R by about 11 %, which detunes the tank by about
    6 %, that is about 1.7 half-bandwidths at its loaded Q of about 15, while the link keeps its tt

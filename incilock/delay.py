@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "incilock", "tables", "stage_delay.csv")
 WORK = os.path.join(ROOT, "build", "delay")

@@ -1,6 +1,7 @@
 """gm/ID tables for the SKY130 core devices."""
 
 import argparse
+import os
 import concurrent.futures
 import math
 import pathlib
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "incilock" / "tables"
 BUILD = ROOT / "build" / "gmid"
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 DEVICES = {
     "nfet_01v8": "n",

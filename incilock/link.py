@@ -1,6 +1,7 @@
 """Reader link sizing"""
 
 import argparse
+import os
 import math
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 F_CENTRE = 406e6
 TONES = (404e6, 408e6)

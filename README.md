@@ -16,27 +16,27 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice, with estimated wire loads, over the corners tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM). The worst corner is given. The figures come from one `signoff run signoff/incilock.toml`, except the two backscatter rows, which come from `signoff sim signoff/incilock.toml BENCH --corner CORNER` of chain_backscatter and backscatter_depth at each corner after the switch was shortened to 0.18 um. Nothing is extracted from a layout yet, and no figure comes from the model yet.
+Every figure below is from the transistor schematic in ngspice, with estimated wire loads, over the corners tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM). The worst corner is given. The figures come from one `signoff run signoff/incilock.toml`, made by `.ci/run` in a clean clone. Nothing is extracted from a layout yet, and no figure comes from the model yet.
 
-| Figure | Worst | Where | Limit | Bench |
-|---|---|---|---|---|
-| Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal |
-| Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal |
-| Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter |
-| Power of amplifier, pulse generator, ring and divider with ibias | 21.0 uW | tt | at most 40 uW | chain_equal |
-| Lowest injection that locks, square-wave drive | 3.22 MHz | ss_cold | at most 3.6 MHz | lockrange |
-| Highest injection that locks, square-wave drive | 6.27 MHz | ff_hot | at least 4.4 MHz | lockrange |
-| The same, 5 mismatch samples at ss_cold and ff_hot | 3.30 and 6.03 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange |
-| Amplifier bias loop phase margin | 69.7 deg | ff_hot | at least 60 deg | amp_loop |
-| Amplifier settling from the supply ramp | 1.33 us | ff_hot | at most 4 us | amp_startup |
-| Free-running ring frequency | 4.14 to 4.61 MHz | ff_hot, ss_cold | 3.92 to 4.79 MHz | ring_free |
-| Pulse width over stage delay T0 | 1.10 | ff_hot | 0.8 to 1.25 | pulse_width |
-| 4 MHz ripple on vdc, switch open | 212 mV | tt | at least 200 mV | rect_ripple |
-| vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple |
-| Backscatter depth, switch held | 3.11 dB | ff_hot | at least 3.0 dB | backscatter_depth |
-| Amplifier edges from 20 mV at the band-pass output | 32 of 32 | every corner | 32 | amp_floor |
+| Figure | Worst | Where | Limit | Bench | Kind |
+|---|---|---|---|---|---|
+| Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal | schematic |
+| Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal | schematic |
+| Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter | schematic |
+| Power of amplifier, pulse generator, ring and divider with ibias | 21.0 uW | tt | at most 40 uW | chain_equal | schematic |
+| Lowest injection that locks, square-wave drive | 3.22 MHz | ss_cold | at most 3.6 MHz | lockrange | schematic |
+| Highest injection that locks, square-wave drive | 6.31 MHz | ff_hot | at least 4.4 MHz | lockrange | schematic |
+| The same, 5 mismatch samples at ss_cold and ff_hot | 3.30 and 6.07 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | schematic |
+| Amplifier bias loop phase margin | 69.7 deg | ff_hot | at least 60 deg | amp_loop | schematic |
+| Amplifier settling from the supply ramp | 1.33 us | ff_hot | at most 4 us | amp_startup | schematic |
+| Free-running ring frequency | 4.14 to 4.61 MHz | ff_hot, ss_cold | 3.92 to 4.79 MHz | ring_free | schematic |
+| Pulse width over stage delay T0 | 1.10 | ff_hot | 0.8 to 1.25 | pulse_width | schematic |
+| 4 MHz ripple on vdc, switch open | 212 mV | tt | at least 200 mV | rect_ripple | schematic |
+| vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple | schematic |
+| Backscatter depth, switch held | 3.11 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
+| Amplifier edges from 20 mV at the band-pass output | 32 of 32 | every corner | 32 | amp_floor | schematic |
 
-The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The chain locks at every locked corner, but vdc is only about 1.0 V at tt, and at ss_cold and ff_hot it falls to 0.16 V and 0.31 V, because the MIM corner detunes the coil's tank. The clock still locks there from the amplifier's input floor of 5 mV or less, but the harvested supply would not serve the tag. The plot below comes from chain_equal at tt on the schematic (`make demo`).
+The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The chain locks at every locked corner, but vdc is only about 1.0 V at tt, and at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks there from the amplifier's input floor of 5 mV or less, but the harvested supply would not serve the tag. The plot below comes from chain_equal at tt on the schematic (`make demo`).
 
 ![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid](doc/chain_tt.png)
 
@@ -64,7 +64,7 @@ Two commands do all the set-up:
 
 `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, and `make tables` remakes the gm/ID and stage-delay tables in incilock/tables/. `.ci/run` installs what it needs into build/venv, prints signoff/pending and calls `make check`.
 
-One chain run (chain_equal, 16.2 us) took 3 min 28 s on one core at tt while other runs shared the machine. The lock-range search at tt runs about 40 transients of the core in one ngspice session.
+One chain run (chain_equal, 16.2 us at a 0.1 ns step) took 3 min 28 s on one core at tt while other runs shared the machine, against a budget of 8 minutes. A lock-range search runs 50 to 70 transients of the core in one ngspice session, about 13 s each on a free core, so it takes 11 to 15 minutes, over its 5 minute budget (listed in signoff/pending). The whole of `.ci/run` took 36 minutes (2164 s) on 8 cores, most of it in the 13 lock-range searches (three corners and ten mismatch samples).
 
 ## Layout of the repository
 
