@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note is a design failure met while the chain was brought up, with its cause and the fix that
-the cells and benches now carry.
+the cells and benches now carry. Every figure here comes from the schematic in ngspice, from the
+bench that the note names or otherwise from a scratch deck of the same block, at tt unless a corner
+is given. None comes from the model or an extracted layout.
 
 Rectifier and reader link
 -------------------------

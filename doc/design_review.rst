@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. Each row below is a
 fault that the review showed with a concrete failing case, the fix that the design carries, and the
 bench or test that covers it. Rows 12 to 16 come from a second reading of the plan and the
-specification, and each was checked against the circuit as built.
+specification, and each was checked against the circuit as built. The figures in the failing cases
+are hand calculations on the plan. The figures in the fixes come from the schematic benches in
+the last column.
 
 .. list-table::
    :header-rows: 1
