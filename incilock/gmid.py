@@ -1,9 +1,9 @@
 """gm/ID tables for the SKY130 core devices."""
 
 import argparse
-import os
 import concurrent.futures
 import math
+import os
 import pathlib
 import subprocess
 

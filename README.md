@@ -36,7 +36,7 @@ Every figure below is from the transistor schematic in ngspice, with estimated w
 | Backscatter depth, switch held | 3.11 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
 | Amplifier edges from 20 mV at the band-pass output | 32 of 32 | every corner | 32 | amp_floor | schematic |
 
-The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The chain locks at every locked corner, but vdc is only about 1.0 V at tt, and at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks there from the amplifier's input floor of 5 mV or less, but the harvested supply would not serve the tag. The plot below comes from chain_equal at tt on the schematic (`make demo`).
+The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The chain locks at every locked corner, but vdc is only about 1.0 V at tt, and at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks there, because the amplifier gives full-swing edges from 5 mV or less at every corner (amp_floor rerun at smaller amplitudes, schematic), but the harvested supply would not serve the tag. The plot below comes from chain_equal at tt on the schematic (`make demo`).
 
 ![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid](doc/chain_tt.png)
 
