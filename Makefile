@@ -5,31 +5,46 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain_equal
 CORNER ?= tt
 
-.PHONY: all demo check test signoff sim tables plots clean
+.PHONY: all requirements demo check test signoff sim crossings tables plots layout layout-png clean
 
 all: check
 
+# Install the Python packages that the scripts import
+requirements:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
 # Run the chain at typical and plot clk_out against the tone difference
-demo:
+demo: requirements layout
 	signoff sim signoff/incilock.toml chain_equal --corner tt
 	$(PYTHON) -m incilock.plots chain build/signoff/incilock.sim.chain_equal/spec/chain_equal/tt doc/chain_tt.png
 
 # Install, test, then sign off every configuration
 check: test signoff
 
-test:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+test: requirements
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner, for example make sim BENCH=ring_free CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim signoff/incilock.toml $(BENCH) --corner $(CORNER)
+
+# Every block's shortest bench at every crossing corner, outside CI
+crossings: layout
+	$(PYTHON) -m incilock.crossings
+
+# Core leaf cells, drawn into build/gds
+layout: requirements
+	$(PYTHON) layout/core.py
+
+# Picture of the four drawn cells
+layout-png: layout
+	$(PYTHON) layout/plot.py doc/layout.png
 
 # Sizing tables
 tables:

@@ -1,5 +1,5 @@
 * amp_floor: amplifier output from a small 4 MHz input
-.param tramp=1u vdc_level=1.5 rdc=10k amp=20m fin=4meg
+.param tramp=1u vdc_level=1.5 rdc=10k amp=6m fin=4meg
 
 * supplies and bias
 vamp vdd_amp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -33,7 +33,8 @@ let source_amp = amp / bp_gain
 alter @vsig[sin] = [ $&vdc_level $&source_amp $&fin 0 0 0 ]
 
 * Cap the step at 0.05 ns, because 0.3 ns edges need it for 10 to 90 % times within a few percent.
-tran 0.1n 16u 0 0.05n
+* Judge 4 to 8 us, well after the amplifier's start-up of at most 1.4 us.
+tran 0.1n 8u 0 0.05n
 
 * sample pairs for crossings
 let n = length(time)
@@ -41,9 +42,9 @@ let t0 = time[0, n - 2]
 let t1 = time[1, n - 2 + 1]
 let y0 = v(out)[0, n - 2]
 let y1 = v(out)[1, n - 2 + 1]
-let window = (t0 ge 8u) & (t1 le 16u)
+let window = (t0 ge 4u) & (t1 le 8u)
 let period = 1 / fin
-let periods = floor(8u * fin + 0.5)
+let periods = floor(4u * fin + 0.5)
 let after_run = 1
 
 * levels reached in every period
@@ -51,7 +52,7 @@ let out_high_v = 10
 let out_low_v = -10
 let k = 0
 while k lt periods
-  let inside = (time ge 8u + k * period) & (time lt 8u + (k + 1) * period)
+  let inside = (time ge 4u + k * period) & (time lt 4u + (k + 1) * period)
   let high = vecmax(v(out) * inside - 10 * (1 - inside))
   let low = vecmin(v(out) * inside + 10 * (1 - inside))
   if high lt out_high_v
@@ -97,10 +98,10 @@ let fall_ns = (mean(down_lo * t_lo) - mean(down_hi * t_hi)) * length(down_lo) / 
 let i0 = -i(vamp)[0, n - 2]
 let i1 = -i(vamp)[1, n - 2 + 1]
 let charge = mean(0.5 * (i0 + i1) * (t1 - t0) * window) * length(window)
-let idd_ua = charge / 8u * 1e6
+let idd_ua = charge / 4u * 1e6
 let power_uw = idd_ua * vsupply
 let b0 = v(bp)[0, n - 2]
-let bp_inside = (t0 ge 8u) & (t0 le 16u)
+let bp_inside = (t0 ge 4u) & (t0 le 8u)
 let bp_mv = (vecmax(b0 * bp_inside - 10 * (1 - bp_inside)) - vecmin(b0 * bp_inside + 10 * (1 - bp_inside))) / 2 * 1e3
 
 * report edge times only for full-swing, clean edge sets

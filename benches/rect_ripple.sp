@@ -28,10 +28,12 @@ iprobe 0 vdc dc 0 ac 1
 .control
 set num_threads=1
 * switch held off
-tran 0.1n 16u 8u 20p
+* Measure 16 cycles from 6 us, because vdc settles with 0.2 us and 32 cycles from 8 us gave the
+* same figures to four digits at every corner.
+tran 0.1n 10u 6u 20p
 linearize v(vdc) v(bp)
 let period = 250n
-let cycles = 32
+let cycles = 16
 let points = length(time)
 let per = floor((points - 1)/cycles)
 let n = per*cycles
@@ -74,10 +76,10 @@ alter iprobe dc = 0
 
 * switch driven on alternate cycles
 alter @vdrive[pulse] = [ 0 $&vdd 124n 2n 2n 248n 500n ]
-tran 0.1n 16u 8u 20p
+tran 0.1n 10u 6u 20p
 linearize v(vdc) v(bp)
 let period = 250n
-let cycles = 32
+let cycles = 16
 let w = 2*pi/period
 let points = length(time)
 let per = floor((points - 1)/cycles)

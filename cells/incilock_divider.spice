@@ -61,12 +61,4 @@ xgbp gn bs_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 1/2 um driver gives about 4 ns edges into the 200 fF switch gate
 xd2n bs_drive gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2p bs_drive gn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-cwn1 n1 vss 1f
-cwn2 n2 vss 2f
-cwn3 n3 vss 2f
-cwn4 n4 vss 1f
-cwq q vss 2f
-cwqb qb vss 1f
 .ends incilock_divider

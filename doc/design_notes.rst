@@ -97,6 +97,43 @@ Divider toggling twice in coarse time steps
    a few ns, far inside the 125 ns half period, and the lock-range runs are correct at 1 and 2 ns
    steps.
 
+Delay cells against extracted wiring
+   The first delay cells carried 11 of their 19.4 fF in devices and wire, so added wiring moved the
+   pulse width three times as fast as T0. Each cell is now a ring stage scaled to three unit
+   sources. With the ring's MIM it gave W/T0 of 1.12 to 1.22 on the schematic with estimated wire
+   loads (pulse_width at tt, ss_cold, ff_hot and the crossings ss_cold_high and ff_hot_low_lv),
+   because the pulse adds three reshaping delays and the AND gate. A 4.4 um MIM brought that to
+   0.97 to 1.07. On the extracted cell the ratio rose to 1.27, because each detector node carries
+   about 5 fF of wire on a 0.5 uA pull-up. The delay cells' detectors are now three times as wide
+   on three times the load, like the rest of the cell, and with a 3.6 um MIM the extracted W/T0 is
+   0.97 to 1.07 at the same five corners.
+
+Ring slowed by extracted wiring
+   With the MIM at 4.85 um the ring ran at 3.90 MHz at tt on the schematic and 3.30 MHz on the
+   extracted cell. Adding the extracted wiring of one net group at a time to the schematic moved
+   f0 by -17 % (stage nodes), -11 % (detector nodes) and -10 % (reshaping outputs). Because about
+   a fifth of T0 now comes from wiring that does not follow the MIM corner, the spread over the
+   corners and the two worst crossings fell from 1.53 to 1.46 times, and the extracted window
+   became about 0.72 to 1.57 f0 (lockrange at tt, ss_cold, ss_cold_high and ff_hot_low_lv). A 4.45 um
+   MIM gives 3.73 MHz at tt (ring_free, extracted), which leaves about 10 % at each end of the
+   window, and 3.11 to 4.53 MHz over the corners and crossings.
+
+MIM fringe in the extraction
+   Magic counted about 2.9 fF per MIM between the top plate's fourth-metal strap and the bottom
+   plate with the generator's default via array. One column of top-plate vias brings it to about
+   0.9 fF.
+
+Static current of the delay cells
+   A delay node at rest on its clamp passes its whole source current, so with three unit sources
+   the pulse generator draws 8.6 uA at tt with its input held low (ring_free) against about 3 uA
+   before. The core's power at tt rose from 21.0 uW to 31.2 uW (chain_equal, extracted core), which
+   stays inside the 40 uW limit.
+
+Injection fault that the layout refused
+   A planted fault with the injection device's gate on vss left the port inj with no device, and
+   the layout script stops on such a port. The fault grounds the device's drain instead, which
+   removes the injection just as well.
+
 Benches
 -------
 
@@ -126,3 +163,22 @@ Tag input power from one terminal
    of the rectifier's current returns through vss, so the power is now summed over both coil
    terminals against vss. The held-switch figures moved by less than 0.1 %, but the chain's
    half-period estimate depended on it.
+
+Time step of the lock-range runs
+   A coarser maximum step would shorten every lock run, so the whole search was run at tt at 1, 2,
+   3 and 4 ns on one schematic netlist, with the drive measured alike in each (the bench's
+   ``--step`` option). The low edge moved by 34 kHz or more from 2 ns upwards, against the 10 kHz
+   resolution of the search, so the lock runs keep the 1 ns step. The 2 ns search was stopped before
+   its high edge was bisected to 10 kHz.
+
+   ====  ========  ==========================  ==============  ========================
+   Step  f0 (MHz)  Early start, low end (MHz)  Low edge (MHz)  High edge (MHz)
+   ====  ========  ==========================  ==============  ========================
+   1 ns  3.901     locks 2.721, fails 2.711    2.721           5.900
+   2 ns  3.893     locks 2.755, fails 2.745    2.775           locks 5.857, fails 5.877
+   3 ns  3.901     locks 2.761, fails 2.751    2.802           5.910
+   4 ns  3.971     locks 2.800, fails 2.790    2.818           5.876
+   ====  ========  ==========================  ==============  ========================
+
+   The low edge is the worse of the two start phases, so it lies above the early start's edge
+   wherever the later start failed first.

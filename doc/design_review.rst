@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. Each row below is a
 fault that the review showed with a concrete failing case, the fix that the design carries, and the
 bench or test that covers it. Rows 12 to 16 come from a second reading of the plan and the
-specification, and each was checked against the circuit as built. The figures in the failing cases
-are hand calculations on the plan. The figures in the fixes come from the schematic benches in
+specification, and each was checked against the circuit as built. Rows 17 to 25 come from a
+reading of the landed schematic chain, with the crossing corners run on it, and from a reading of
+the plan for the drawn core. The figures in the failing cases of rows 1 to 16 are hand
+calculations on the plan, and those of rows 17 to 25 come from the schematic benches named there. The figures in the fixes come from the schematic benches in
 the last column.
 
 .. list-table::
@@ -133,6 +135,84 @@ the last column.
        f0 from 0.87 to 1.18 of its tt value, and locking 3.6 to 4.4 MHz at both extremes then
        needs a window of 1.65.
      - high
-     - Open. The ring's f0 over corners is measured, and the window is budgeted against the
-       whole spread of MIM, swing reference and mismatch.
-     - ring_free at every corner, lockrange (listed in signoff/pending).
+     - f0 is not held within 10 %. It is centred instead, so that the extracted window of about 0.72 to
+       1.57 f0 covers 3.6 to 4.4 MHz at both ends of a spread of 1.46 (3.11 to 4.53 MHz over the
+       locked corners and the crossings, extracted ring_free), with about 10 % left at each end
+       for mismatch. The ring_f0 rows hold f0 inside 2.8 to 5.0 MHz, the budget of that window.
+     - ring_f0_typical and ring_f0_spread in signoff/core.toml, crossing_ring_f0, lockrange.
+   * - 17
+     - At the crossings the ring's f0 ran from 3.55 MHz (ss, 1.62 V, -20 C, high passives) to
+       5.46 MHz (ff, 1.62 V, 80 C, low passives), and with a window of 0.70 to 1.52 f0 the low
+       edge was 3.67 MHz at ff, 1.98 V, 80 C, low passives. At 1.62 V the search stopped at its
+       8 MHz guard with no figure.
+     - high
+     - f0 is centred in the window at 3.73 MHz at tt on the extracted core (ring MIM 4.45 um).
+       The two crossings that hold the slowest and fastest ring are corners of
+       signoff/crossings.toml with the lock-range rows at the specification's bounds, ring_free
+       and pulse_width hold at all five crossings, and the search's guards follow the measured
+       f0.
+     - lock_range_low, lock_range_high and their mismatch rows on the extracted core,
+       signoff/crossings.toml, ``make crossings``.
+   * - 18
+     - The grid was anchored at clk_out's own first edge, so a 2.02 MHz clock from 8.01 us gave
+       17 on-grid edges where 16 were expected and printed slips = 0, and a ring running free
+       near 4 MHz could pass every lock row.
+     - high
+     - clk_out's phase is judged against the reference itself (the tone difference in the chain
+       benches, the drive in lockrange), and edges past the expected count are slips. A planted
+       fault ties the injection device's gate to vss.
+     - tests/test_slips.py, tests/test_chaincheck.py, the injection fault on lock_typical.
+   * - 19
+     - 11 of the delay cell's 19.4 fF were devices and wire against 20 % in a ring stage, so each
+       fF of extracted wiring moved the pulse width three times as fast as T0 and could push
+       width_ratio over 1.25 at the fast, low-MIM crossing.
+     - medium
+     - Each delay cell is a ring stage scaled to three unit sources, with clamps and detector
+       three times as wide on three times the detector load and a 3.6 um MIM, so its wiring moves
+       the pulse width and T0 alike.
+     - pulse_width on the extracted core in signoff/incilock.toml and signoff/crossings.toml.
+   * - 20
+     - amp_floor drove a fixed 20 mV while the band-pass output in switched backscatter cycles at
+       ss_cold is 8.5 mV (rect_ripple, bp_min_mv_bs), and no row tied the two.
+     - medium
+     - amp_floor drives 6 mV, and the row bp_floor holds bp_min_mv_bs at or above 6 mV at every
+       corner.
+     - bp_floor, amp_floor_edges and the other amp_floor rows.
+   * - 21
+     - CI took 236 CPU minutes, 170 of them in 13 lock-range searches of 53 to 61 transients, so a
+       2-core machine could not finish it inside 120 minutes.
+     - high
+     - The search ends a run as soon as the clock has clearly slipped, brackets each edge from
+       the measured f0 outside 3.6 to 4.4 MHz, and keeps every gate (4 MHz locking from both
+       phases, 40 kHz steps inside the specification's edges, 10 kHz resolution, the late-start
+       rerun).
+     - tests/test_lockrange.py, the CI time in the README.
+   * - 22
+     - The clamp was estimated to need 1.55 V at ss and -20 C, more than the source leaves at
+       1.62 V, so the delay-setting swing would follow vdd.
+     - none
+     - No change. ring_free at ss, -20 C gave f0 within 0.1 % between 1.62 V and 1.98 V, and at
+       ff, 80 C within 1.4 %.
+     - ring_free at every corner and crossing.
+   * - 23
+     - Once a cell has a layout key every bench simulates its extracted netlist, so a circuit
+       fault patched into a drawn cell's schematic alone changes nothing that is simulated.
+     - high
+     - A fault in a drawn cell patches the layout script and the schematic together, and its
+       build runs ``make layout``.
+     - The faults check of signoff/incilock.toml.
+   * - 24
+     - A common-centroid row shared by bias, pulse generator and ring cannot pass LVS cell by
+       cell, and moving the sources into the bias cell leaves their nets as undrawn wires.
+     - high
+     - One centroid row with dummies inside the ring and one inside the pulse generator, and the
+       bias reference devices in a row of their own. No device is shared between cells.
+     - LVS of each cell in signoff/core.toml.
+   * - 25
+     - About 17 searches of at least 38 transients at 7 to 15 s each leave the CPU budget no
+       margin.
+     - medium
+     - See row 21. Failing runs end early and the edges outside the specification are bracketed
+       from the measured f0, so most of a search's runs are the 40 kHz steps inside 3.6 to
+       4.4 MHz.
+     - The lockrange figures runs and search_s, the CI time in the README.

@@ -13,12 +13,17 @@ from incilock.slips import judge
 TONE_DIFFERENCE = 408e6 - 404e6
 FULL_SWING = 0.9
 
+# Both tones start in cosine phase at t = 0, so the tone difference rises in phase at k/f from there
+REFERENCE = 0.0
+
 
 def check_pulses(time, pulse, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
     """Refuse a run whose pulse generator did not give one full-swing pulse per tone-difference period."""
     check_coverage(time, window)
     edges = rising_edges(time, pulse, vdd / 2)
-    lock = judge(edges, frequency, divide=1, window=window)
+
+    # Leave the drift out for the pulses, because backscatter alternates their spacing; clk_out is judged for it
+    lock = judge(edges, frequency, divide=1, window=window, drift_bound=None)
     if lock.slips:
         raise WaveformError(f"injection pulses slip {lock.slips} times against {frequency / 1e6:g} MHz "
                             f"({lock.edges} pulses, {lock.expected} expected)")
@@ -53,7 +58,7 @@ def check_switch(time, gate, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
     check_coverage(time, window)
     edges = rising_edges(time, gate, vdd / 2)
     try:
-        lock = judge(edges, frequency, window=window)
+        lock = judge(edges, frequency, window=window, reference=REFERENCE)
     except NoEdge:
         raise WaveformError("the backscatter switch did not run: its gate never rises in the window") from None
     if lock.slips:
@@ -87,7 +92,7 @@ def main(argv=None):
         print("judging clk_out against the tone difference", flush=True)
         time, (clock,) = read_wrdata(folder / "clk_out.txt")
         check_coverage(time)
-        lock = judge(rising_edges(time, clock, args.vdd / 2), TONE_DIFFERENCE)
+        lock = judge(rising_edges(time, clock, args.vdd / 2), TONE_DIFFERENCE, reference=REFERENCE)
         time, (current,) = read_wrdata(folder / "supply.txt")
         power = supply_power(time, current, args.vdd)
     except WaveformError as error:

@@ -6,7 +6,8 @@ import re
 import subprocess
 import sys
 
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+from incilock.kit import model_library
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "incilock", "tables", "stage_delay.csv")
 WORK = os.path.join(ROOT, "build", "delay")
@@ -56,7 +57,7 @@ def control(vdd):
 
 def deck(process, temp, vdd):
     return f"""* stage delay sweep
-.lib {LIBRARY} {process}
+.lib {model_library()} {process}
 .temp {temp}
 .param vdd={vdd} iunit=1u side=4.55 tramp=1u
 .include {os.path.join(ROOT, "cells", "incilock_bias.spice")}

@@ -3,16 +3,16 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import pathlib
 import subprocess
 
 import numpy as np
 
+from incilock.kit import model_library
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "incilock" / "tables"
 BUILD = ROOT / "build" / "gmid"
-LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 DEVICES = {
     "nfet_01v8": "n",
@@ -62,7 +62,7 @@ def sweep(device, length):
     deck = DECK.format(
         device=device,
         length=length,
-        library=LIBRARY,
+        library=model_library(),
         corner=CORNER,
         temp=TEMP,
         vd=sign * VDS,

@@ -1,15 +1,15 @@
 """Reader link sizing"""
 
 import argparse
-import os
 import math
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from incilock.kit import model_library
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 F_CENTRE = 406e6
 TONES = (404e6, 408e6)
@@ -79,7 +79,7 @@ def simulate(k, ctune, folder):
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "link.data"
     deck = folder / "link.sp"
-    deck.write_text(DECK.format(kit=KIT, root=ROOT, amplitude=math.sqrt(8 * R_SOURCE * P_TONE), ctune=ctune,
+    deck.write_text(DECK.format(kit=model_library(), root=ROOT, amplitude=math.sqrt(8 * R_SOURCE * P_TONE), ctune=ctune,
                                 lprimary=L_PRIMARY, lcoil=L_COIL, rcoil=R_COIL, k=k, step=STEP,
                                 stop=WINDOW[1], start=WINDOW[0], data=data))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)

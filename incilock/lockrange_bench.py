@@ -1,22 +1,32 @@
 """Lock-range bench of the core"""
 
+import argparse
 import sys
+from time import process_time
 
 import numpy as np
 
 from incilock.benchdeck import assembly, signoff_environment, write_deck
-from incilock.edges import NoEdge, WaveformError
+from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, rising_edges
 from incilock.lockrange import SearchError, search
 from incilock.ngspice import Session, SimulationError
-from incilock.slips import judge_record
+from incilock.slips import judge_partial, judge_record
 
 # Amplifier drive while its output is measured
 AMP_INPUT_PEAK = 0.05
 AMP_INPUT_LEVEL = 1.5
 TEST_CURRENT = 2e-6
-AMP_STOP = 8e-6
-AMP_WINDOW = (5e-6, 8e-6)
+AMP_STOP = 5e-6
+AMP_WINDOW = (2.5e-6, 5e-6)
 STOP = 16.2e-6
+STEP = 1e-9
+
+# Free-running ring with the drive held low
+FREE_STOP = 5e-6
+FREE_WINDOW = (2.5e-6, 5e-6)
+
+# Times at which a lock run is paused and judged so far
+CHECKPOINTS = np.arange(8.5e-6, 16e-6, 0.5e-6)
 
 
 def core_bench(env):
@@ -44,13 +54,13 @@ iload sq 0 dc 0
     return write_deck(folder / "amplifier.sp", "lockrange amplifier drive", env["header"], env["netlist"], body)
 
 
-def lock_deck(env, folder, drive):
-    # Hold the step at 1 ns, so that every lock run resolves the pulse and divider edges alike
+def lock_deck(env, folder, drive, step=STEP):
+    # Hold the step at 1 ns, because at 2 to 4 ns the low lock edge at tt moved by 34 to 97 kHz
     body = f"""{core_bench(env)}
 vdrive drive 0 pulse({drive["low"]} {drive["high"]} 0 {drive["ramp"]} {drive["ramp"]} 124n 250n)
 rsource drive sq {drive["resistance"]}
 .save v(clk_out)
-.tran 1n {STOP} 0 1n
+.tran {step:g} {STOP} 0 {step:g}
 """
     return write_deck(folder / "lockrange.sp", "lockrange core drive", env["header"], env["netlist"], body)
 
@@ -98,40 +108,100 @@ def measure_amplifier(env, folder):
     return {"high": high, "low": low, "ramp": max(rise, fall) / 0.8, "resistance": resistance}
 
 
-def main():
+class LockRuns:
+    """Transients of the driven core in one ngspice session, ended early once they have slipped."""
+
+    def __init__(self, session, drive, vdd):
+        self.session, self.drive, self.vdd = session, drive, vdd
+        self.count = 0
+        self.started = 0.0
+        for checkpoint in [FREE_STOP, *CHECKPOINTS]:
+            session.command(f"stop when time = {checkpoint:.4g}")
+
+    def start(self, low, high, delay, period):
+        ramp = self.drive["ramp"]
+        self.started = process_time()
+        self.session.command("destroy all")
+        self.session.command(f"alter @vdrive[pulse] = [ {low} {high} {delay} {ramp} {ramp} {period / 2 - ramp} {period} ]")
+        self.session.command("run")
+        self.count += 1
+
+    def record(self):
+        return self.session.vector("time"), self.session.vector("v(clk_out)")
+
+    def free_running(self):
+        """The ring's own frequency f0, from clk_out with the drive held low."""
+        low = self.drive["low"]
+        self.start(low, low, 0.0, 250e-9)
+        time, clock = self.record()
+        check_coverage(time, FREE_WINDOW)
+        edges = rising_edges(time, clock, self.vdd / 2)
+        edges = edges[(edges >= FREE_WINDOW[0]) & (edges <= FREE_WINDOW[1])]
+        if edges.size < 3:
+            raise WaveformError(f"the free-running ring gave {edges.size} clk_out edges from "
+                                f"{FREE_WINDOW[0] * 1e6:g} to {FREE_WINDOW[1] * 1e6:g} us")
+        return 2 * (edges.size - 1) / (edges[-1] - edges[0])
+
+    def locks(self, frequency, late):
+        period = 1 / frequency
+        delay = period / 2 if late else 0.0
+        reference = delay + self.drive["ramp"] / 2
+        self.start(self.drive["low"], self.drive["high"], delay, period)
+
+        # Judge the record at each pause; a run that has already slipped is ended there
+        while True:
+            time, clock = self.record()
+            now = time[-1]
+            if now >= STOP * (1 - 1e-9):
+                break
+            if now > WINDOW[0]:
+                check_coverage(time, (WINDOW[0], now))
+                so_far = judge_partial(rising_edges(time, clock, self.vdd / 2), frequency, now, reference=reference)
+                if so_far is not None and so_far.slips:
+                    print(f"      ended at {now * 1e6:.1f} us: {so_far.slips} slips, drift {so_far.drift:.3f}, "
+                          f"{process_time() - self.started:.1f} s", flush=True)
+                    return False
+            self.session.command("resume")
+
+        try:
+            lock = judge_record(time, clock, frequency, self.vdd / 2, reference=reference)
+        except NoEdge:
+            print("      clk_out never rises in the window", flush=True)
+            return False
+        print(f"      {lock.edges} edges, {lock.slips} slips, drift {lock.drift:.3f}, phase {lock.phase:.3f}, "
+              f"{process_time() - self.started:.1f} s", flush=True)
+        return lock.locked
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock-range search of the core under signoff.")
+    parser.add_argument("--step", type=float, default=STEP, help="maximum time step of the lock runs in s")
+    args = parser.parse_args(argv)
     env = signoff_environment()
     folder = env["folder"]
-    print(f"lockrange at {env['corner']}, vdd {env['vdd']} V", flush=True)
+    print(f"lockrange at {env['corner']}, vdd {env['vdd']} V, step {args.step * 1e9:g} ns", flush=True)
     try:
         drive = measure_amplifier(env, folder)
         session = Session(open(folder / "lockrange.log", "w"))
-        session.load(lock_deck(env, folder, drive))
+        session.load(lock_deck(env, folder, drive, args.step))
     except (SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
 
-    def locks(frequency, late):
-        period = 1 / frequency
-        delay = period / 2 if late else 0.0
-        width = period / 2 - drive["ramp"]
-        session.command(f"alter @vdrive[pulse] = [ {drive['low']} {drive['high']} {delay} {drive['ramp']} "
-                        f"{drive['ramp']} {width} {period} ]")
-        session.command("run")
-        try:
-            lock = judge_record(session.vector("time"), session.vector("v(clk_out)"), frequency, env["vdd"] / 2)
-        except NoEdge:
-            print(f"  {frequency / 1e6:.4f} MHz: clk_out never rises in the window", flush=True)
-            return False
-        finally:
-            session.command("destroy all")
-        return lock.locked
-
+    # Measure f0, then search in the same session
+    started = process_time()
+    runs = LockRuns(session, drive, env["vdd"])
     try:
-        edges = search(locks, report=lambda line: print(line, flush=True))
+        free_running = runs.free_running()
+        print(f"free-running ring: {free_running / 1e6:.4f} MHz", flush=True)
+        edges = search(runs.locks, free_running, report=lambda line: print(line, flush=True))
     except (SearchError, SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
-    print(f"runs = {len(edges.runs)}")
+    seconds = process_time() - started
+    print(f"runs = {runs.count}")
+    print(f"search_s = {seconds:.1f}")
+    print(f"f0_mhz = {free_running / 1e6:.4f}")
     print(f"low_mhz = {edges.low / 1e6:.4f}")
     print(f"high_mhz = {edges.high / 1e6:.4f}")
     return 0

@@ -90,3 +90,20 @@ def test_missing_record_prints_no_slips(tmp_path, capsys):
     write(tmp_path / "pulse.txt", pulses())
     assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
     assert "slips" not in capsys.readouterr().out
+
+
+def test_alternating_pulse_spacing_passes():
+    position = np.mod(TIME, 0.5e-6)
+    value = np.where((position < 40e-9) | ((position >= 221e-9) & (position < 261e-9)), VDD, 0.0)
+    print("pulses 221 and 279 ns apart, as in backscatter cycles")
+    assert check_pulses(TIME, value, VDD) == 32
+
+
+def test_free_running_clk_out_prints_slips(tmp_path, capsys):
+    write(tmp_path / "pulse.txt", pulses())
+    write(tmp_path / "clk_out.txt", np.where(np.mod(TIME - 8.01e-6, 1 / 2.02e6) < 0.5 / 2.02e6, VDD, 0.0))
+    write(tmp_path / "supply.txt", np.full_like(TIME, -12e-6))
+    assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
+    out = capsys.readouterr().out
+    print(f"2.02 MHz clk_out against the 4 MHz tone difference:\n{out}")
+    assert "slips = 2" in out

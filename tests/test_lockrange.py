@@ -7,6 +7,11 @@ import pytest
 from incilock.lockrange import SearchError, search
 
 CASES = Path(__file__).parent / "cases"
+FREE_RUNNING = 4.35e6
+
+
+def quiet(line):
+    pass
 
 
 def lock_map(path):
@@ -19,57 +24,111 @@ def lock_map(path):
     return lambda frequency, late=False: any(low <= frequency < high and locked for low, high, locked in bands)
 
 
-def window(low, high, late_low=None):
-    """A core that locks from low to high, and from late_low upwards when the drive starts late."""
+def window(low, high, late_low=None, late_high=None):
+    """A core that locks from low to high, and from late_low to late_high when the drive starts late."""
     def locks(frequency, late=False):
         bottom = late_low if late and late_low else low
-        return bottom <= frequency <= high
+        top = late_high if late and late_high else high
+        return bottom <= frequency <= top
     return locks
 
 
 def test_plain_window_edges_within_resolution():
-    edges = search(window(3.333e6, 4.777e6), report=lambda line: None)
+    edges = search(window(3.333e6, 4.777e6), FREE_RUNNING, report=quiet)
     print(f"found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz in {len(edges.runs)} runs")
     assert 3.333e6 <= edges.low <= 3.343e6
     assert 4.767e6 <= edges.high <= 4.777e6
 
 
 def test_hole_inside_the_specification_is_reported():
-    edges = search(lock_map(CASES / "lock_map_hole.csv"), report=lambda line: None)
-    print(f"found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz")
+    edges = search(lock_map(CASES / "lock_map_hole.csv"), FREE_RUNNING, report=quiet)
+    print(f"hole at 4.15 to 4.19 MHz: found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz")
     assert 4.14e6 <= edges.high < 4.15e6
     assert 3.42e6 <= edges.low <= 3.43e6
 
 
-def test_edge_beyond_the_coarse_range_is_still_found():
-    edges = search(window(2.7e6, 5.41e6), report=lambda line: None)
-    assert 5.40e6 <= edges.high <= 5.41e6
-    assert 2.70e6 <= edges.low <= 2.71e6
+@pytest.mark.parametrize("free_running, low, high", [(3.6e6, 2.7e6, 5.41e6), (4.35e6, 3.05e6, 6.61e6),
+                                                     (5.6e6, 3.9e6, 8.5e6)])
+def test_edge_beyond_5_mhz_is_found(free_running, low, high):
+    edges = search(window(low, high), free_running, report=quiet)
+    print(f"f0 {free_running / 1e6:g} MHz, window {low / 1e6:g} to {high / 1e6:g} MHz: "
+          f"found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz")
+    assert high - 10e3 <= edges.high <= high
+    assert low <= edges.low <= low + 10e3
 
 
 def test_late_start_moves_the_edge_inwards():
-    early_only = search(window(3.30e6, 4.6e6), report=lambda line: None)
-    both = search(window(3.30e6, 4.6e6, late_low=3.45e6), report=lambda line: None)
+    early_only = search(window(3.30e6, 4.6e6), FREE_RUNNING, report=quiet)
+    both = search(window(3.30e6, 4.6e6, late_low=3.45e6), FREE_RUNNING, report=quiet)
     print(f"low edge {early_only.low / 1e6:.4f} MHz, with a worse late start {both.low / 1e6:.4f} MHz")
     assert 3.30e6 <= early_only.low <= 3.31e6
     assert 3.45e6 <= both.low <= 3.46e6
 
 
-def test_worse_of_two_orders_counts():
-    worse_late = search(window(3.30e6, 4.6e6, late_low=3.45e6), report=lambda line: None)
-    worse_early = search(window(3.45e6, 4.6e6, late_low=3.30e6), report=lambda line: None)
-    assert abs(worse_late.low - worse_early.low) <= 10e3
-    assert worse_early.low >= 3.45e6
+def test_late_start_moves_a_bracketed_edge_inwards():
+    edges = search(window(3.0e6, 6.6e6, late_high=6.1e6), FREE_RUNNING, report=quiet)
+    print(f"high edge 6.6 MHz early, 6.1 MHz late: found {edges.high / 1e6:.4f} MHz")
+    assert 6.09e6 <= edges.high <= 6.1e6
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_worse_of_two_orders_counts(side):
+    if side == "low":
+        worse_late = search(window(3.30e6, 4.6e6, late_low=3.45e6), FREE_RUNNING, report=quiet)
+        worse_early = search(window(3.45e6, 4.6e6, late_low=3.30e6), FREE_RUNNING, report=quiet)
+        found = worse_late.low, worse_early.low
+        print(f"low edge with the late start worse {found[0] / 1e6:.4f} MHz, early worse {found[1] / 1e6:.4f} MHz")
+        assert all(3.45e6 <= edge <= 3.46e6 for edge in found)
+    else:
+        worse_late = search(window(3.30e6, 6.2e6, late_high=5.9e6), FREE_RUNNING, report=quiet)
+        worse_early = search(window(3.30e6, 5.9e6, late_high=6.2e6), FREE_RUNNING, report=quiet)
+        found = worse_late.high, worse_early.high
+        print(f"high edge with the late start worse {found[0] / 1e6:.4f} MHz, early worse {found[1] / 1e6:.4f} MHz")
+        assert all(5.89e6 <= edge <= 5.9e6 for edge in found)
 
 
 def test_no_lock_at_the_centre_is_an_error():
+    print("a core that locks from 4.1 MHz only must stop the search")
     with pytest.raises(SearchError, match="does not lock"):
-        search(window(4.1e6, 4.5e6), report=lambda line: None)
+        search(window(4.1e6, 4.5e6), FREE_RUNNING, report=quiet)
 
 
 def test_window_past_the_guard_is_an_error():
+    print("a core still locked at twice f0 has no edge")
     with pytest.raises(SearchError, match="guard"):
-        search(window(1e6, 20e6), report=lambda line: None)
+        search(window(1e6, 20e6), FREE_RUNNING, report=quiet)
+
+
+def test_guard_follows_the_free_running_frequency():
+    with pytest.raises(SearchError, match="guard, 6 MHz"):
+        search(window(2.0e6, 6.5e6), 3.0e6, report=quiet)
+    edges = search(window(2.0e6, 6.5e6), 3.6e6, report=quiet)
+    print(f"window to 6.5 MHz: an error with f0 3 MHz, found {edges.high / 1e6:.4f} MHz with f0 3.6 MHz")
+    assert 6.49e6 <= edges.high <= 6.5e6
+
+
+def test_core_that_never_fails_is_an_error():
+    print("a core that locks everywhere has no edge")
+    with pytest.raises(SearchError, match="not found"):
+        search(lambda frequency, late=False: True, FREE_RUNNING, report=quiet)
+
+
+def test_missing_free_running_frequency_is_an_error():
+    print("a ring that did not run gives no probes or guards")
+    with pytest.raises(SearchError, match="not positive"):
+        search(window(3.0e6, 6.0e6), 0.0, report=quiet)
+
+
+@pytest.mark.parametrize("free_running", [3.55e6, 3.85e6, 4.35e6, 5.0e6])
+@pytest.mark.parametrize("skew", [0.9, 1.0, 1.1])
+def test_run_count_of_a_plain_window_is_bounded(free_running, skew):
+    low, high = 0.70 * free_running * skew + 3e3, 1.52 * free_running * skew - 7e3
+    edges = search(window(low, high), free_running, report=quiet)
+    full = sum(locked for _, _, locked in edges.runs)
+    print(f"f0 {free_running / 1e6:g} MHz, window {skew:g} times the prediction: {len(edges.runs)} runs, "
+          f"{full} of them locked")
+    assert len(edges.runs) <= 44
+    assert full <= 36
 
 
 def test_steps_never_exceed_40_khz_inside_the_specification():
@@ -79,8 +138,9 @@ def test_steps_never_exceed_40_khz_inside_the_specification():
         tried.append(frequency)
         return 3.0e6 <= frequency <= 5.0e6
 
-    search(locks, report=lambda line: None)
+    search(locks, FREE_RUNNING, report=quiet)
     inside = sorted({frequency for frequency in tried if 3.6e6 <= frequency <= 4.4e6})
     gaps = [high - low for low, high in zip(inside, inside[1:])]
+    print(f"{len(inside)} frequencies inside the specification, widest step {max(gaps) / 1e3:.0f} kHz")
     assert max(gaps) <= 40e3 + 1
     assert inside[0] == pytest.approx(3.6e6) and inside[-1] == pytest.approx(4.4e6)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from incilock.edges import WaveformError, check_coverage, read_wrdata, rising_edges
-from incilock.slips import judge, judge_record, main
+from incilock.slips import DRIFT_BOUND, judge, judge_partial, judge_record, main
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -138,3 +138,108 @@ def test_command_line_prints_figures(tmp_path, capsys):
     np.savetxt(record, np.column_stack([time, value]))
     assert main([str(record), "--frequency", "4e6", "--threshold", "0.9"]) == 0
     assert "slips = 0" in capsys.readouterr().out
+
+
+def free_running_edges(frequency, first=8.01e-6, stop=16e-6):
+    return first + np.arange(int((stop - first) * frequency) + 1) / frequency
+
+
+def test_free_running_2p02_mhz_clock_fails_against_4_mhz():
+    lock = judge(free_running_edges(2.02e6), 4e6)
+    print(f"2.02 MHz clock from 8.01 us: {lock}")
+    assert lock.edges == 17 and lock.expected == 16
+    assert lock.extra == 1
+    assert lock.drift > 2 * DRIFT_BOUND
+    assert lock.slips == 2
+
+
+def test_free_running_2p02_mhz_record_fails_against_4_mhz():
+    time, value = square(2.02e6, phase=8.01e-6 * 2.02e6)
+    lock = judge_record(time, value, 4e6, VDD / 2)
+    print(f"2.02 MHz record: {lock}")
+    assert lock.slips > 0
+
+
+def test_edge_past_the_expected_count_is_a_slip():
+    edges = np.append(8.1e-6 + 0.5e-6 * np.arange(16), 15.99e-6)
+    lock = judge(edges, 4e6)
+    print(f"an edge at 15.99 us past the 16 expected: {lock}")
+    assert lock.extra == 1 and lock.slips == 1
+
+
+@pytest.mark.parametrize("reference", [0.0, 125e-9])
+@pytest.mark.parametrize("phase", [0.0, 0.63])
+def test_locked_clock_with_a_constant_offset_passes(phase, reference):
+    time, value = square(2e6, phase=phase + 0.37)
+    lock = judge_record(time, value, 4e6, VDD / 2, reference=reference)
+    print(f"start phase {phase}, reference edge at {reference * 1e9:g} ns: {lock}")
+    assert lock.slips == 0
+    assert lock.drift < 0.01
+    assert lock.phase == pytest.approx(np.mod(phase + 0.37 - reference * 2e6, 1.0), abs=0.01)
+
+
+@pytest.mark.parametrize("frequency", [1.99e6, 2.01e6])
+def test_slow_and_fast_clocks_drift_alike(frequency):
+    lock = judge(free_running_edges(frequency), 4e6)
+    print(f"{frequency / 1e6:g} MHz clock: drift {lock.drift:.4f} of a period, {lock.slips} slips")
+    assert lock.drift > DRIFT_BOUND
+    assert lock.slips >= 1
+
+
+@pytest.mark.parametrize("first, second", [(40e-9, -70e-9), (-70e-9, 40e-9), (70e-9, -40e-9), (-40e-9, 70e-9)])
+def test_worst_error_and_drift_in_either_order(first, second):
+    edges = 8.1e-6 + 0.5e-6 * np.arange(16)
+    edges[4] += first
+    edges[11] += second
+    lock = judge(edges, 4e6)
+    print(f"edges off by {first * 1e9:g} and {second * 1e9:g} ns: worst {lock.worst_error * 1e9:.1f} ns, "
+          f"drift {lock.drift:.3f}")
+    assert lock.worst_error == pytest.approx(70e-9)
+    assert lock.drift == pytest.approx(0.0, abs=1e-9)
+    assert lock.slips == 0
+
+
+@pytest.mark.parametrize("step", [-40e-9, 40e-9])
+def test_phase_step_against_the_reference_is_drift(step):
+    edges = 8.1e-6 + 0.5e-6 * np.arange(16)
+    edges[8:] += step
+    lock = judge(edges, 4e6)
+    print(f"phase step of {step * 1e9:g} ns half way: drift {lock.drift:.3f}, {lock.slips} slips")
+    assert lock.drift == pytest.approx(0.08)
+    assert lock.slips == 1
+
+
+def test_clock_that_starts_late_in_the_window_is_charged():
+    lock = judge(9.2e-6 + 0.5e-6 * np.arange(14), 4e6)
+    print(f"clock from 9.2 us: {lock}")
+    assert lock.missing == 2 and lock.slips == 2
+
+
+def test_partial_judgement_of_a_locked_record_charges_nothing():
+    edges = 8.3e-6 + 0.5e-6 * np.arange(16) + 2e-9 * np.sin(np.arange(16))
+    for now in np.arange(8.0e-6, 16.01e-6, 0.25e-6):
+        so_far = judge_partial(edges, 4e6, now)
+        assert so_far is None or so_far.slips == 0
+    print(f"locked record judged every 0.25 us: no slip, final {judge_partial(edges, 4e6, 16.2e-6)}")
+
+
+@pytest.mark.parametrize("frequency", [2.02e6, 1.95e6, 2.3e6])
+def test_partial_judgement_never_exceeds_the_whole(frequency):
+    edges = free_running_edges(frequency, stop=16.2e-6)
+    whole = judge(edges, 4e6)
+    ended = None
+    for now in np.arange(8.0e-6, 16.01e-6, 0.5e-6):
+        so_far = judge_partial(edges, 4e6, now)
+        if so_far is not None:
+            assert so_far.slips <= whole.slips
+            if so_far.slips and ended is None:
+                ended = now
+    print(f"{frequency / 1e6:g} MHz clock: {whole.slips} slips, first certain at {ended * 1e6:.1f} us")
+    assert ended is not None and ended < 16e-6
+
+
+def test_dead_clock_is_charged_one_period_into_the_window():
+    assert judge_partial([], 4e6, 8.4e-6) is None
+    so_far = judge_partial([], 4e6, 8.5e-6)
+    print(f"no edge by 8.5 us: {so_far}")
+    assert so_far.slips == 1

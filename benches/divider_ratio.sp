@@ -1,0 +1,37 @@
+* divider_ratio: clk_out against a 4 MHz osc
+.param tramp=1u fosc=4e6 tedge=2n
+
+* supply and switch enable
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+ven bs_en 0 pwl(0 0 {tramp} {vdd})
+
+* 4 MHz square through the ring buffer's output resistance
+vosc src 0 pulse(0 {vdd} 2u {tedge} {tedge} {0.5/fosc - tedge} {1/fosc})
+rosc src osc 5k
+xdiv osc bs_en clk_out bs_drive vdd 0 incilock_divider
+
+* next-stage loads
+cclk clk_out 0 100f
+cbs bs_drive 0 200f
+
+.save v(clk_out) v(bs_drive)
+.tran 1n 8u
+.csparam vmid={vdd/2}
+.csparam fosc={fosc}
+
+.control
+set num_threads=1
+run
+meas tran tfirst when v(clk_out)=vmid rise=1 from=3u > /dev/null
+meas tran tlast when v(clk_out)=vmid rise=last from=3u > /dev/null
+meas tran gfirst when v(bs_drive)=vmid rise=1 from=3u > /dev/null
+meas tran glast when v(bs_drive)=vmid rise=last from=3u > /dev/null
+* whole clk_out periods between the first and last rising edge
+let periods = floor((tlast - tfirst) * fosc / 2 + 0.5)
+let divide_ratio = (tlast - tfirst) / periods * fosc
+let gate_periods = floor((glast - gfirst) * fosc / 2 + 0.5)
+let switch_ratio = (glast - gfirst) / gate_periods * fosc
+echo "divide_ratio = $&divide_ratio"
+echo "switch_ratio = $&switch_ratio"
+.endc
+.end
