@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each note is a design failure met while the chain was brought up, with its cause and the fix that
-the cells and benches now carry. Every figure here comes from the schematic in ngspice, from the
-bench that the note names or otherwise from a scratch deck of the same block, at tt unless a corner
-is given. None comes from the model or an extracted layout.
+the cells and benches now carry. Every figure here comes from ngspice, from the bench that the note
+names or otherwise from a scratch deck of the same block, at tt unless a corner is given. Figures of
+the bias, pulse generator, ring and divider are from their extracted layout where the note says so,
+and from the schematic otherwise. The rectifier, band-pass and amplifier are schematic only. No
+figure comes from the model.
 
 Rectifier and reader link
 -------------------------
@@ -133,6 +135,39 @@ Injection fault that the layout refused
    A planted fault with the injection device's gate on vss left the port inj with no device, and
    the layout script stops on such a port. The fault grounds the device's drain instead, which
    removes the injection just as well.
+
+Crossings
+---------
+
+The shortest bench of every block was run at the five crossings with ``make crossings`` (extracted
+core, schematic front end), and lockrange at the two that hold the slowest and fastest ring. The
+figures below are from those runs.
+
+=================  =====  =====  =====  ======  =====  =====  ======  ======  =====
+Crossing           f0     W/T0   PM     Settle  Rise   vdc    bp_min  Depth   Lock
+                   MHz           deg    us      ns     V      mV      dB      MHz
+=================  =====  =====  =====  ======  =====  =====  ======  ======  =====
+ss_cold_high       3.106  0.943  84.3   1.39    1.21   0.052  2.5     5.72    2.251 to 4.884
+ss_cold_high_hv    3.106  0.957  72.0   1.32    0.71   0.052  1.7     6.99
+ff_hot_low         4.368  1.004  71.7   1.14    0.91   0.627  41.1    3.36
+ff_hot_low_lv      4.530  0.987  77.8   1.13    1.11   0.627  47.0    2.74    3.285 to 7.105
+ff_hot_lv          3.648  0.924  76.3   1.33    0.90   0.317  23.4    2.64
+=================  =====  =====  =====  ======  =====  =====  ======  ======  =====
+
+The core holds its rows at every crossing. Two blocks of the front end miss theirs (open, listed
+in signoff/pending):
+
+Rectifier at slow, cold, high MIM
+   vdc falls to 0.05 V at ss_cold_high, and the band-pass output in the switched backscatter
+   cycles to 2.5 mV, under amp_floor's 6 mV. chain_equal still locks there, but chain_backscatter
+   gives 33 injection pulses where 32 are expected. The cause is the tank's detuning at the MIM
+   corners (see Rectifier collapse at ss_cold and ff_hot).
+
+Backscatter depth at fast, hot, 1.62 V
+   The switch gives 2.74 dB and 2.64 dB at the two ff, 80 C, 1.62 V crossings, because its gate
+   swings only to 1.62 V. A 0.5/0.15 um switch would add depth there but cut the switched-cycle
+   band-pass output at ss_cold from 8.5 mV to 5.6 mV, under the amplifier's floor, and a
+   0.6/0.15 um switch to 3.4 mV. The switch stays 0.42/0.18 um until the tank is mended.
 
 Benches
 -------
