@@ -24,10 +24,18 @@ check: test signoff
 test: requirements
 	$(PYTHON) -m pytest -v tests
 
+# Run the configurations side by side, so that their long searches overlap, and print each log
+# as its run ends
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $$pids; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$1 || status=1; shift; \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
 	done; exit $$status
 
 # One bench at one corner, for example make sim BENCH=ring_free CORNER=ss_cold

@@ -172,6 +172,15 @@ Backscatter depth at fast, hot, 1.62 V
 Benches
 -------
 
+Injection pulses judged on a grid under backscatter
+   With the switch running, the pulses alternate 211 and 289 ns apart (chain_backscatter at
+   ss_cold, extracted core), as design review row 5 expects. The first check anchored a 250 ns
+   grid at the first pulse in the window and charged an early pulse before 16 us whose grid point
+   lay past the window, and a first pulse more than one period into the window, so lock_backscatter
+   printed no figure although clk_out was locked with 500.0 ns spacing. Each reference period now
+   gets a bin centred on the pulses' mean phase, every bin must hold exactly one pulse, and every
+   pulse must lie within a quarter period of the mean phase.
+
 Parameters inside .control
    .csparam does not work inside .control. It must stand in the netlist, after .tran.
 

@@ -1,13 +1,14 @@
 """Chain lock check"""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, read_wrdata, rising_edges
+from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, read_wrdata, rising_edges, window_edges
 from incilock.slips import judge
 
 TONE_DIFFERENCE = 408e6 - 404e6
@@ -17,16 +18,34 @@ FULL_SWING = 0.9
 REFERENCE = 0.0
 
 
-def check_pulses(time, pulse, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
+def check_pulses(time, pulse, vdd, frequency=TONE_DIFFERENCE, window=WINDOW, reference=REFERENCE):
     """Refuse a run whose pulse generator did not give one full-swing pulse per tone-difference period."""
     check_coverage(time, window)
     edges = rising_edges(time, pulse, vdd / 2)
+    pulses = window_edges(edges, window)
+    if pulses.size == 0:
+        raise WaveformError("no injection pulse in the window")
 
-    # Leave the drift out for the pulses, because backscatter alternates their spacing; clk_out is judged for it
-    lock = judge(edges, frequency, divide=1, window=window, drift_bound=None)
-    if lock.slips:
-        raise WaveformError(f"injection pulses slip {lock.slips} times against {frequency / 1e6:g} MHz "
-                            f"({lock.edges} pulses, {lock.expected} expected)")
+    # Give each reference period a bin centred on the pulses' mean phase
+    # The backscatter switch alternates the pulse spacing (about 211 and 289 ns), so a grid
+    # anchored at one pulse would misplace every other one; the bins hold them all.
+    period = 1 / frequency
+    offset = np.angle(np.mean(np.exp(2j * np.pi * (pulses - reference) / period))) / (2 * np.pi) * period
+    first = math.ceil((window[0] - reference - offset) / period + 0.5)
+    last = math.floor((window[1] - reference - offset) / period - 0.5)
+    bounds = reference + offset + (np.arange(first, last + 2) - 0.5) * period
+    count = np.histogram(pulses, bins=bounds)[0]
+    empty, crowded = int(np.count_nonzero(count == 0)), int(np.count_nonzero(count > 1))
+    if empty or crowded:
+        raise WaveformError(f"injection pulses slip against {frequency / 1e6:g} MHz: {empty} periods without a "
+                            f"pulse and {crowded} with more than one ({pulses.size} pulses in the window)")
+
+    # Hold every pulse within a quarter period of the mean phase, as the grid judges clk_out's edges
+    error = np.mod(pulses - reference - offset + period / 2, period) - period / 2
+    if np.max(np.abs(error)) > period / 4:
+        raise WaveformError(f"injection pulses slip against {frequency / 1e6:g} MHz: one lies "
+                            f"{np.max(np.abs(error)) * 1e9:.0f} ns from the mean phase")
+
     inside = (time >= window[0]) & (time <= window[1])
     starts = np.concatenate([[window[0]], edges[(edges >= window[0]) & (edges <= window[1])], [window[1]]])
     peaks, floors = [], []
@@ -41,7 +60,7 @@ def check_pulses(time, pulse, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
     if min(peaks) < FULL_SWING * vdd or max(floors) > (1 - FULL_SWING) * vdd:
         raise WaveformError(f"injection pulses are not full swing: lowest peak {min(peaks):.3f} V, "
                             f"highest floor {max(floors):.3f} V at vdd {vdd} V")
-    return lock.edges
+    return int(pulses.size)
 
 
 def supply_power(time, current, vdd, window=WINDOW):

@@ -10,7 +10,7 @@ from incilock.chaincheck import TONE_DIFFERENCE
 from incilock.edges import WaveformError, read_wrdata, rising_edges
 
 
-def chain(folder, out, vdd=None, title="chain_equal at tt, schematic"):
+def chain(folder, out, vdd=None, title="chain_equal at tt, extracted core, schematic front end"):
     """clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid."""
     import matplotlib
     matplotlib.use("Agg")
@@ -52,7 +52,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["chain"])
     parser.add_argument("folder")
     parser.add_argument("out")
-    parser.add_argument("--title", default="chain_equal at tt, schematic")
+    parser.add_argument("--title", default="chain_equal at tt, extracted core, schematic front end")
     args = parser.parse_args(argv)
     try:
         chain(args.folder, args.out, title=args.title)

@@ -43,6 +43,7 @@ def main():
         axis.set_aspect("equal")
         axis.set_title(f"{cell}  {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=9)
         axis.tick_params(labelsize=7)
+    figure.suptitle("incilock core as drawn by layout/core.py", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     print(f"wrote {target}")

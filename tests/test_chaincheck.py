@@ -32,6 +32,29 @@ def test_pulses_at_the_wrong_rate_fail():
         check_pulses(TIME, pulses(frequency=4.1e6), VDD)
 
 
+def alternating(shift=39e-9, skip=None):
+    """Pulses 250 ns apart on average, every other one early by shift, as the backscatter switch leaves them."""
+    value = np.zeros_like(TIME)
+    for index, start in enumerate(np.arange(0.1e-6, 16.3e-6, 250e-9)):
+        if skip is not None and abs(start - skip) < 1e-9:
+            continue
+        start -= shift if index % 2 else 0.0
+        value[(TIME >= start) & (TIME < start + 40e-9)] = VDD
+    return value
+
+
+@pytest.mark.parametrize("shift", [39e-9, -39e-9])
+def test_alternating_pulses_of_the_backscatter_run_pass(shift):
+    count = check_pulses(TIME, alternating(shift), VDD)
+    print(f"pulses alternating by {shift * 1e9:g} ns: {count} in the window")
+    assert count == 32
+
+
+def test_alternating_pulses_with_one_missing_fail():
+    with pytest.raises(WaveformError, match="slip"):
+        check_pulses(TIME, alternating(skip=0.1e-6 + 40 * 250e-9), VDD)
+
+
 def test_half_swing_pulses_fail():
     with pytest.raises(WaveformError, match="full swing"):
         check_pulses(TIME, pulses(height=0.8 * VDD), VDD)

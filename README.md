@@ -16,29 +16,39 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice, with estimated wire loads, over the corners tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM). The worst corner is given. The figures come from one `signoff run signoff/incilock.toml`, made by `.ci/run` in a clean clone. Nothing is extracted from a layout yet, and no figure comes from the model yet.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout, with capacitance only. The rectifier, backscatter switch, band-pass and amplifier are still schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and the crossings ss_cold_high (ss, 1.62 V, -20 C, high passives) and ff_hot_low_lv (ff, 1.62 V, 80 C, low passives), which hold the slowest and the fastest ring. The worst value is given. The figures come from `.ci/run` in a clean clone (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml). No figure comes from the model yet.
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
-| Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal | schematic |
-| Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal | schematic |
-| Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter | schematic |
-| Power of amplifier, pulse generator, ring and divider with ibias | 21.0 uW | tt | at most 40 uW | chain_equal | schematic |
-| Lowest injection that locks, square-wave drive | 3.22 MHz | ss_cold | at most 3.6 MHz | lockrange | schematic |
-| Highest injection that locks, square-wave drive | 6.31 MHz | ff_hot | at least 4.4 MHz | lockrange | schematic |
-| The same, 5 mismatch samples at ss_cold and ff_hot | 3.30 and 6.07 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | schematic |
+| Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal | extracted core, schematic front end |
+| Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal | extracted core, schematic front end |
+| Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter | extracted core, schematic front end |
+| Power of amplifier, pulse generator, ring and divider with ibias | 31.2 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
+| Lowest injection that locks, square-wave drive | 2.76 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
+| Highest injection that locks, square-wave drive | 5.66 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
+| The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.69 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same at the two worst crossings | 3.27 and 4.89 MHz | ff_hot_low_lv, ss_cold_high | 3.6 and 4.4 MHz | lockrange | extracted |
+| Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
+| Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
+| Pulse width over stage delay T0, corners and crossings | 0.92 to 1.04 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
+| Bias reference leg current | 0.979 uA | ss_cold | 0.9 to 1.1 uA | bias_mirror | extracted |
+| osc edges per clk_out edge, and per switch-drive edge | 2 | every corner | 2 | divider_ratio | extracted |
+| DRC errors (KLayout deck and Magic) and LVS | 0, match | four cells | 0, match | core.toml | layout |
 | Amplifier bias loop phase margin | 69.7 deg | ff_hot | at least 60 deg | amp_loop | schematic |
 | Amplifier settling from the supply ramp | 1.33 us | ff_hot | at most 4 us | amp_startup | schematic |
-| Free-running ring frequency | 4.14 to 4.61 MHz | ff_hot, ss_cold | 3.92 to 4.79 MHz | ring_free | schematic |
-| Pulse width over stage delay T0 | 1.10 | ff_hot | 0.8 to 1.25 | pulse_width | schematic |
+| Amplifier edges from 6 mV at the band-pass output | 16 of 16, rise 1.79 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
+| Band-pass output in switched backscatter cycles | 8.5 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
 | 4 MHz ripple on vdc, switch open | 212 mV | tt | at least 200 mV | rect_ripple | schematic |
 | vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple | schematic |
 | Backscatter depth, switch held | 3.11 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
-| Amplifier edges from 20 mV at the band-pass output | 32 of 32 | every corner | 32 | amp_floor | schematic |
 
-The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The chain locks at every locked corner, but vdc is only about 1.0 V at tt, and at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks there, because the amplifier gives full-swing edges from 5 mV or less at every corner (amp_floor rerun at smaller amplitudes, schematic), but the harvested supply would not serve the tag. The plot below comes from chain_equal at tt on the schematic (`make demo`).
+The rows still open are listed with their reasons in [signoff/pending](signoff/pending). vdc is about 1.0 V at tt, but at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks at the locked corners, but the harvested supply would not serve the tag. At the crossing ss_cold_high vdc falls to 0.05 V and the chain with the switch running misses a pulse, and at ff, 80 C, 1.62 V the switch gives 2.6 to 2.7 dB (`make crossings`, recorded in doc/design_notes.rst). The plot below comes from chain_equal at tt (`make demo`, extracted core).
 
 ![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid](doc/chain_tt.png)
+
+The four drawn cells (`make layout-png`):
+
+![Layout of the bias, pulse generator, ring and divider](doc/layout.png)
 
 ## Ports
 
@@ -53,18 +63,20 @@ The rows still open are listed with their reasons in [signoff/pending](signoff/p
 
 ## Using the project
 
-You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with its shared library, and `signoff`, the sign-off command of this workplace, which the project's checks are run through. Only a final line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with its shared library, Magic, netgen and KLayout, and `signoff`, the sign-off command of this workplace, which the project's checks are run through. Only a final line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands do all the set-up:
+Two commands do all the set-up. Each installs the Python packages of requirements.txt into the Python that runs it (set PYTHON to choose another) and draws the layout first.
 
 | Command | What it does |
 |---|---|
 | `make demo` | Runs the whole chain at tt and writes doc/chain_tt.png (clk_out and the injection pulses, and each clk_out edge against the 2 MHz grid). |
-| `make check` | Installs the Python packages, runs the tests (pytest), then `signoff run` on each configuration in signoff/. |
+| `make check` | Runs the tests (pytest), then `signoff run` on each configuration in signoff/, side by side. |
 
-`make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, and `make tables` remakes the gm/ID and stage-delay tables in incilock/tables/. `.ci/run` installs what it needs into build/venv, prints signoff/pending and calls `make check`.
+`make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the shortest bench of every block at the five crossings into build/crossings/, `make layout` draws the core into build/gds/, and `make tables` remakes the gm/ID and stage-delay tables in incilock/tables/. `.ci/run` installs what it needs into build/venv, prints signoff/pending and calls `make check`.
 
-One chain run (chain_equal, 16.2 us at a 0.1 ns step) took 3 min 28 s on one core at tt while other runs shared the machine, against a budget of 8 minutes. A lock-range search runs 50 to 70 transients of the core in one ngspice session, about 13 s each on a free core, so it takes 11 to 15 minutes, over its 5 minute budget (listed in signoff/pending). The whole of `.ci/run` took 36 minutes (2164 s) on 8 cores, most of it in the 13 lock-range searches (three corners and ten mismatch samples).
+## Run time
+
+CI_TIME_PARAGRAPH
 
 ## Layout of the repository
 
@@ -72,7 +84,8 @@ One chain run (chain_equal, 16.2 us at a 0.1 ns step) took 3 min 28 s on one cor
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the assemblies incilock_core.spice and incilock.spice |
 | benches/ | ngspice decks, and the reader link and chain bench that the chain decks include |
-| incilock/ | Edge counter, slip detector, lock-range search, chain check, sizing scripts and their tables |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| incilock/ | Edge counter, slip detector, lock-range search, chain check, crossing sweep, sizing scripts and their tables |
+| layout/ | The gdstk script that draws the bias, pulse generator, ring and divider, and its plot |
+| signoff/ | The sign-off configurations (incilock, core, crossings), the locked limits and the pending list |
 | doc/ | Design review, design notes and plots |
-| tests/ | pytest files, with hand-written inputs in tests/cases/ |
+| tests/ | pytest files, hand-written inputs in tests/cases/, planted faults in tests/faults/ |
