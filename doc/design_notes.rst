@@ -226,3 +226,6 @@ Time step of the lock-range runs
 
    The low edge is the worse of the two start phases, so it lies above the early start's edge
    wherever the later start failed first.
+
+   On the extracted core at tt a 1.5 ns step gave 2.722 and 5.842 MHz against 2.699 and
+   5.855 MHz at 1 ns, a shift of 23 and 13 kHz, so the step stays 1 ns there too.

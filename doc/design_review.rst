@@ -182,10 +182,11 @@ the last column.
      - CI took 236 CPU minutes, 170 of them in 13 lock-range searches of 53 to 61 transients, so a
        2-core machine could not finish it inside 120 minutes.
      - high
-     - The search ends a run as soon as the clock has clearly slipped, brackets each edge from
-       the measured f0 outside 3.6 to 4.4 MHz, and keeps every gate (4 MHz locking from both
-       phases, 40 kHz steps inside the specification's edges, 10 kHz resolution, the late-start
-       rerun).
+     - Partly open. The search ends a run as soon as the clock has clearly slipped, brackets each
+       edge from the measured f0 outside 3.6 to 4.4 MHz, and keeps every gate (4 MHz locking from
+       both phases, 40 kHz steps inside the specification's edges, 10 kHz resolution, the
+       late-start rerun). On the extracted core a search still runs 37 to 41 transients, and CI
+       stays over 150 CPU minutes (listed in signoff/pending as search_time and ci_time).
      - tests/test_lockrange.py, the CI time in the README.
    * - 22
      - The clamp was estimated to need 1.55 V at ss and -20 C, more than the source leaves at

@@ -16,7 +16,7 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout, with capacitance only. The rectifier, backscatter switch, band-pass and amplifier are still schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and the crossings ss_cold_high (ss, 1.62 V, -20 C, high passives) and ff_hot_low_lv (ff, 1.62 V, 80 C, low passives), which hold the slowest and the fastest ring. The worst value is given. The figures come from `.ci/run` in a clean clone (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml). No figure comes from the model yet.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout, with capacitance only. The rectifier, backscatter switch, band-pass and amplifier are still schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml), of which ff_hot_low_lv (ff, 1.62 V, 80 C, low passives) holds the fastest ring and leaves the least lock-range margin. The slowest ring, at ss_cold_high (ss, 1.62 V, -20 C, high passives), locked from 2.25 to 4.89 MHz (lockrange in an earlier clean-clone run of the same cells, recorded in doc/design_notes.rst). The worst value is given. The figures come from `.ci/run` in a clean clone (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml). No figure comes from the model yet.
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Lowest injection that locks, square-wave drive | 2.76 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
 | Highest injection that locks, square-wave drive | 5.66 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
 | The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.69 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
-| The same at the two worst crossings | 3.27 and 4.89 MHz | ff_hot_low_lv, ss_cold_high | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same at the crossing with the least margin | 3.27 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
 | Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
 | Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
 | Pulse width over stage delay T0, corners and crossings | 0.92 to 1.04 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
@@ -76,7 +76,7 @@ Two commands do all the set-up. Each installs the Python packages of requirement
 
 ## Run time
 
-CI_TIME_PARAGRAPH
+The whole of `.ci/run` in a clean clone took 35 min 14 s on this machine's 8 cores and 240 min of CPU (14408 s, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU, so a 2-core machine would need about two hours and could be stopped by CI's 120 min limit (listed in signoff/pending as ci_time). Most of it goes to the 14 lock-range searches (three corners, ten mismatch samples and one crossing), each 37 to 41 transients of the extracted core at a 1 ns step, which took 663 to 748 s of CPU each in that run against a budget of 7 min (search_time). The three chain benches at three corners take about 200 s of CPU a run (chain_equal at tt, measured alone). Coarser steps of 1.5 ns and 2 ns moved the lock-range edges at tt by 13 kHz and more, over the search's 10 kHz resolution, so the step stays 1 ns (doc/design_notes.rst).
 
 ## Layout of the repository
 
