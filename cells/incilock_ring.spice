@@ -9,9 +9,9 @@ xpsw1 n1 out3 pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnsw1 n1 out3 pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gm/ID 10 at 1 uA/um, table gmid_nfet_01v8_L4
 xnsrc1 pd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 43 fF MIM, sized on the extracted cell for f0 = 3.73 MHz at tt, which centres the lock
-* window over the whole spread of f0. The detector and output wiring adds about a fifth of T0 that does not
-* follow the MIM corner.
+* 43 fF MIM, sized on the extracted cell for f0 = 3.73 MHz at tt, which centres the lock window
+* over the whole spread of f0. The detector and output wiring adds about a fifth of T0, which
+* does not follow the MIM corner.
 xcap1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 * The node is clamped by two diodes (gm/ID 18 at 1 uA/um, table gmid_nfet_01v8_L0p5),
 * so the swing that sets the delay is 2 VGS, not vdd. VGS rises where the MIM falls
