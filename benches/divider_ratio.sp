@@ -23,13 +23,15 @@ cbs bs_drive 0 200f
 set num_threads=1
 run
 meas tran tfirst when v(clk_out)=vmid rise=1 from=3u > /dev/null
+meas tran tsecond when v(clk_out)=vmid rise=2 from=3u > /dev/null
 meas tran tlast when v(clk_out)=vmid rise=last from=3u > /dev/null
 meas tran gfirst when v(bs_drive)=vmid rise=1 from=3u > /dev/null
+meas tran gsecond when v(bs_drive)=vmid rise=2 from=3u > /dev/null
 meas tran glast when v(bs_drive)=vmid rise=last from=3u > /dev/null
-* whole clk_out periods between the first and last rising edge
-let periods = floor((tlast - tfirst) * fosc / 2 + 0.5)
+* Count whole periods from the measured spacing, so that a wrong ratio can't read as 2
+let periods = floor((tlast - tfirst) / (tsecond - tfirst) + 0.5)
 let divide_ratio = (tlast - tfirst) / periods * fosc
-let gate_periods = floor((glast - gfirst) * fosc / 2 + 0.5)
+let gate_periods = floor((glast - gfirst) / (gsecond - gfirst) + 0.5)
 let switch_ratio = (glast - gfirst) / gate_periods * fosc
 echo "divide_ratio = $&divide_ratio"
 echo "switch_ratio = $&switch_ratio"

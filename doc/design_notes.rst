@@ -181,6 +181,18 @@ Injection pulses judged on a grid under backscatter
    gets a bin centred on the pulses' mean phase, every bin must hold exactly one pulse, and every
    pulse must lie within a quarter period of the mean phase.
 
+Search beyond the specification's edges
+   Outside 3.6 to 4.4 MHz the search jumps to the edge predicted from f0 and bisects there, to
+   save runs. A hole between the specification's edge and the edge found is therefore not seen,
+   so low_mhz and high_mhz are the edges of the lock region next to the prediction. The binding
+   rows only need 3.6 to 4.4 MHz, which is stepped at 40 kHz, but the stretch rows at 3.2 and
+   4.8 MHz are read from the bracketed edges and would miss such a hole.
+
+Divider ratio counted from the expected spacing
+   divider_ratio first counted clk_out periods as the span over the expected 500 ns, so a divider
+   that divided by three still printed 2. It now counts periods from the measured spacing of the
+   first two edges, as ring_free does.
+
 Parameters inside .control
    .csparam does not work inside .control. It must stand in the netlist, after .tran.
 

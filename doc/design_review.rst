@@ -7,8 +7,9 @@ bench or test that covers it. Rows 12 to 16 come from a second reading of the pl
 specification, and each was checked against the circuit as built. Rows 17 to 25 come from a
 reading of the landed schematic chain, with the crossing corners run on it, and from a reading of
 the plan for the drawn core. The figures in the failing cases of rows 1 to 16 are hand
-calculations on the plan, and those of rows 17 to 25 come from the schematic benches named there. The figures in the fixes come from the schematic benches in
-the last column.
+calculations on the plan, and those of rows 17 to 25 come from the schematic benches named there.
+The figures in the fixes come from the benches in the last column, on the extracted core where the
+row says so and on the schematic otherwise.
 
 .. list-table::
    :header-rows: 1
