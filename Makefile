@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain_equal
 CORNER ?= tt
 
-.PHONY: all requirements demo check test signoff sim crossings tables plots layout layout-png clean
+.PHONY: all requirements demo check test signoff sim crossings tables plots layout layout-png clean logic-sim flow
 
 all: check
 
@@ -58,6 +58,14 @@ layout-png: layout
 tables:
 	$(PYTHON) -m incilock.gmid
 	$(PYTHON) -m incilock.delay
+
+# Clock divider bench in Icarus
+logic-sim:
+	$(PYTHON) -m incilock.clkdiv_sim --folder build/logic
+
+# Clock divider through OpenROAD-flow-scripts, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --folder build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,355 @@
+"""Injection model bench"""
+
+import argparse
+import csv
+import json
+import re
+from time import process_time
+
+import numpy as np
+
+from incilock import model
+from incilock.benchdeck import ROOT, signoff_environment, write_deck
+from incilock.edges import WaveformError, rising_edges
+from incilock.lockrange_bench import LockRuns, lock_deck, measure_amplifier
+from incilock.ngspice import Session, SimulationError
+
+STEP = 1e-9
+DRIVE_PERIOD = 250e-9
+TONE = 4e6
+
+# Phase response runs: the pulse lands after the reference edge, and its shift is read 4 and 6
+# cycles later, long after the pulse has ended
+REFERENCE_AFTER = 2.0e-6
+READ_EDGES = (4, 6)
+SETTLED = 0.01
+PHASES = 16
+REFINE = 1e-9
+STOP_CYCLES = 8
+
+# Transistor search from the model's edges
+SEARCH_STEP = 40e3
+RESOLUTION = 10e3
+MAX_PROBES = 25
+
+# Noise: offsets of the .noise sweep, the white floor used for the period jitter, and the offset
+# of the phase-noise figure
+NOISE_START, NOISE_STOP = 1e3, 100e6
+WHITE_OFFSET = 1e6
+PN_OFFSET = 10e3
+
+
+def core_netlist(env):
+    """The core as the lock-range bench drives it, with its blocks at the top level so that osc is reachable."""
+    return f"""
+vvdd vdd 0 pwl(0 0 1u {env["vdd"]})
+iibias vdd ibias pwl(0 0 1u 1u)
+xbias ibias vbn vbp vdd 0 incilock_bias
+xpulsegen sq pulse vbn vbp vdd 0 incilock_pulsegen
+xring pulse osc vbn vbp vdd 0 incilock_ring
+xdivider osc bs_en clk_out bs_drive vdd 0 incilock_divider
+vbs_en bs_en 0 0
+cclk clk_out 0 100f
+xbackscatter 0 0 bs_drive 0 incilock_backscatter
+"""
+
+
+def response_deck(env, folder, drive, stop):
+    body = f"""{core_netlist(env)}
+vdrive drive 0 pulse({drive["low"]} {drive["low"]} 0 {drive["ramp"]} {drive["ramp"]} 1n 1)
+rsource drive sq {drive["resistance"]}
+.save v(osc) v(xring.n2)
+.tran {STEP:g} {stop:g} 0 {STEP:g}
+"""
+    return write_deck(folder / "response.sp", "model phase response", env["header"], env["netlist"], body)
+
+
+def bias_loads():
+    """Every device of the ring and pulse generator whose gate is vbp or vbn, read from their schematics.
+
+    The ring's own current sources are marked, because their currents set the ring's period; the
+    others only load the bias lines as they do in the core."""
+    loads = []
+    for cell in ("incilock_ring", "incilock_pulsegen"):
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            fields = line.split()
+            if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[2] not in ("vbp", "vbn"):
+                continue
+            size = dict(re.findall(r"\b(w|l)=([\d.]+)", line))
+            if set(size) != {"w", "l"}:
+                raise SystemExit(f"error: no w and l on {fields[0]} of cells/{cell}.spice")
+            source = cell == "incilock_ring" and re.fullmatch(r"x[pn]src\d", fields[0].lower()) is not None
+            loads.append((fields[5], fields[2], float(size["w"]), float(size["l"]), source))
+    if sum(1 for *_, source in loads if source) != 6:
+        raise SystemExit("error: expected the ring's six current sources in cells/incilock_ring.spice")
+    return loads
+
+
+def noise_deck(env, folder, node):
+    lines = []
+    for index, (model_name, gate, width, length, source) in enumerate(bias_loads()):
+        pmos = gate == "vbp"
+        drain = ("dp" if pmos else "dn") if source else ("lp" if pmos else "ln")
+        rail = "vdd" if pmos else "0"
+        lines.append(f"xm{index} {drain} {gate} {rail} {rail} {model_name} w={width:g} l={length:g}")
+    body = f"""
+* KLU breaks .noise
+.option sparse
+vvdd vdd 0 {env["vdd"]}
+iibias vdd ibias 1u
+xbias ibias vbn vbp vdd 0 incilock_bias
+{chr(10).join(lines)}
+vpp dp 0 dc {node} ac 1
+vpn dn 0 dc {node}
+vlp lp 0 dc {node}
+vln ln 0 dc {node}
+bsum sum 0 v = i(vpp) - i(vpn)
+rsum sum 0 1g
+"""
+    return write_deck(folder / "noise.sp", "model charging-current noise", env["header"], env["netlist"], body)
+
+
+class ResponseRuns:
+    """Single drive pulses into the running core, each at a chosen time after a reference osc edge."""
+
+    def __init__(self, session, drive, vdd):
+        self.session, self.drive, self.vdd = session, drive, vdd
+        self.count = 0
+
+    def run(self, delay):
+        low, high, ramp = self.drive["low"], self.drive["high"], self.drive["ramp"]
+        top = high if delay is not None else low
+        start = delay if delay is not None else 0.0
+        self.session.command("destroy all")
+        self.session.command(f"alter @vdrive[pulse] = [ {low} {top} {start} {ramp} {ramp} "
+                             f"{DRIVE_PERIOD / 2 - ramp} 1 ]")
+        self.session.command("run")
+        self.count += 1
+        time = self.session.vector("time")
+        return time, self.session.vector("v(osc)"), self.session.vector("v(xring.n2)")
+
+    def free(self):
+        time, osc, node = self.run(None)
+        edges = rising_edges(time, osc, self.vdd / 2)
+        later = edges[edges > REFERENCE_AFTER]
+        if later.size < STOP_CYCLES:
+            raise WaveformError(f"the free-running ring gave {later.size} osc edges after "
+                                f"{REFERENCE_AFTER * 1e6:g} us")
+        settled = node[time > REFERENCE_AFTER]
+        return edges, float(np.mean(np.diff(later))), 0.5 * (float(settled.max()) + float(settled.min()))
+
+
+class PhaseResponse:
+    """Measure the ring's shift against the arrival phase of one pulse, unwrapped by counting edges."""
+
+    def __init__(self, runs, free_edges, period, report=print):
+        self.runs, self.free_edges, self.period, self.report = runs, free_edges, period, report
+        self.reference = int(np.argmax(free_edges > REFERENCE_AFTER))
+        self.points = {}
+
+    def measure(self, phase):
+        arrival = self.free_edges[self.reference] + phase * self.period
+        started = process_time()
+        time, osc, _ = self.runs.run(arrival - self.runs.drive["ramp"] / 2)
+        edges = rising_edges(time, osc, self.runs.vdd / 2)
+        before = edges[edges < arrival - 1e-9]
+        if before.size != np.count_nonzero(self.free_edges < arrival - 1e-9):
+            raise WaveformError(f"osc edges before the pulse at phase {phase:.4f} differ from the free run")
+        needed = self.reference + max(READ_EDGES)
+        if edges.size <= needed or self.free_edges.size <= needed:
+            raise WaveformError(f"too few osc edges after the pulse at phase {phase:.4f}")
+        shifts = [(self.free_edges[self.reference + count] - edges[self.reference + count]) / self.period
+                  for count in READ_EDGES]
+        settled = abs(shifts[-1] - shifts[0]) <= SETTLED
+        self.points[phase] = (shifts[-1], settled)
+        self.report(f"  phase {phase:.4f}: shift {shifts[-1]:+.4f} cycle "
+                    f"({'settled' if settled else f'unsettled, {shifts[0]:+.4f} two cycles earlier'}), "
+                    f"{process_time() - started:.1f} s")
+        return shifts[-1]
+
+    def sweep(self):
+        for index in range(PHASES):
+            self.measure(index / PHASES)
+
+        # Bisect the jump, where the minimum lies just before and the maximum just after
+        phases = sorted(self.points)
+        rises = [(self.points[phases[(index + 1) % PHASES]][0] - self.points[phases[index]][0], index)
+                 for index in range(PHASES)]
+        _, index = max(rises)
+        low, high = phases[index], phases[(index + 1) % PHASES] + (1.0 if index + 1 == PHASES else 0.0)
+        low_shift, high_shift = self.points[low][0], self.points[high % 1.0][0]
+        while (high - low) * self.period > REFINE:
+            middle = 0.5 * (low + high)
+            shift = self.measure(middle % 1.0)
+            if shift < 0.5 * (low_shift + high_shift):
+                low = middle
+            else:
+                high = middle
+        return model.PhaseResponse.from_pairs(
+            [(phase, shift) for phase, (shift, settled) in self.points.items() if settled])
+
+    def write(self, path):
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle, lineterminator="\n")
+            writer.writerow(["phase_cycles", "shift_cycles", "settled"])
+            for phase in sorted(self.points):
+                shift, settled = self.points[phase]
+                writer.writerow([f"{phase:.6f}", f"{shift:.6f}", int(settled)])
+
+
+def charging_noise(env, folder, node):
+    """Fractional-frequency noise of the ring from its six charging currents, by .noise."""
+    session = Session(open(folder / "noise.log", "w"))
+    session.load(noise_deck(env, folder, node))
+    session.command("op")
+    unit = (session.vector("i(vpp)")[0] - session.vector("i(vpn)")[0]) / 6
+    session.command(f"noise v(sum) vpp dec 20 {NOISE_START:g} {NOISE_STOP:g}")
+    session.command("setplot noise1")
+    frequency = session.vector("frequency")
+    current = session.vector("onoise_spectrum")
+    if not unit > 0 or not np.all(np.isfinite(current)) or not np.all(current > 0):
+        raise SimulationError(f"the charging-current noise is not usable (unit current {unit:g} A)")
+
+    # Each of the six ramps of a period lasts C dV / I, so T changes by -sum(i) / (6 I) of itself
+    fractional = (current / (6 * unit)) ** 2
+    return unit, frequency, fractional
+
+
+def transistor_edge(locks, start, sign, report):
+    """The last frequency that locks from both starts, found from a start next to the edge."""
+    probe = round(start / RESOLUTION) * RESOLUTION
+    if locks(probe, False):
+        passed = probe
+        for _ in range(MAX_PROBES):
+            probe = passed + sign * SEARCH_STEP
+            if not locks(probe, False):
+                failed = probe
+                break
+            passed = probe
+        else:
+            raise SimulationError(f"still locked {MAX_PROBES} steps beyond {start / 1e6:.3f} MHz")
+    else:
+        failed = probe
+        for _ in range(MAX_PROBES):
+            probe = failed - sign * SEARCH_STEP
+            if locks(probe, False):
+                passed = probe
+                break
+            failed = probe
+        else:
+            raise SimulationError(f"no lock within {MAX_PROBES} steps inside {start / 1e6:.3f} MHz")
+
+    # Bisect to the resolution, then hold the edge to a lock from the later start as well
+    while abs(failed - passed) > RESOLUTION * 1.001:
+        middle = round((passed + failed) / 2 / 1e3) * 1e3
+        if locks(middle, False):
+            passed = middle
+        else:
+            failed = middle
+    if locks(passed, True):
+        return passed
+    for _ in range(MAX_PROBES):
+        passed -= sign * RESOLUTION
+        if locks(passed, False) and locks(passed, True):
+            return passed
+    raise SimulationError(f"no lock from both starts within {MAX_PROBES} steps inside {passed / 1e6:.3f} MHz")
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="Injection model against a transistor search, under signoff.").parse_args(argv)
+    env = signoff_environment()
+    folder = env["folder"]
+    print(f"model at {env['corner']}, vdd {env['vdd']} V, step {STEP * 1e9:g} ns", flush=True)
+    started = process_time()
+    try:
+        drive = measure_amplifier(env, folder)
+
+        # Free-running ring and its phase response to one pulse
+        session = Session(open(folder / "response.log", "w"))
+        first = ResponseRuns(session, drive, env["vdd"])
+        stop = REFERENCE_AFTER + (STOP_CYCLES + 2) * 300e-9
+        session.load(response_deck(env, folder, drive, stop))
+        free_edges, period, node = first.free()
+        f0 = 1 / period
+        print(f"free-running ring: {f0 / 1e6:.4f} MHz, stage delay {period / 6 * 1e9:.2f} ns, "
+              f"stage node centre {node:.3f} V", flush=True)
+        response = PhaseResponse(first, free_edges, period, report=lambda line: print(line, flush=True))
+        measured = response.sweep()
+        response.write(folder / "phase_response.csv")
+        left_out = sum(1 for _, settled in response.points.values() if not settled)
+
+        # Noise of the charging currents at the stage node's centre
+        unit, frequency, fractional = charging_noise(env, folder, node)
+        print(f"charging current {unit * 1e6:.3f} uA a source", flush=True)
+    except (SimulationError, WaveformError, model.ModelError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+
+    # Model figures
+    try:
+        s_y = list(zip(frequency.tolist(), fractional.tolist()))
+        low, high = model.lock_edges(f0, measured)
+        white = float(np.interp(np.log10(WHITE_OFFSET), np.log10(frequency), fractional))
+        jitter = model.period_jitter(white, f0)
+        lock = noise = None
+        if low < TONE < high:
+            anchor, _ = model.fixed_point(f0, TONE, measured)
+            lock = model.lock_time(f0, TONE, measured, (anchor + 0.5) % 1.0)
+            noise = model.locked_phase_noise_dbc(PN_OFFSET, f0, TONE, measured, s_y)
+        else:
+            print(f"the model does not lock at {TONE / 1e6:g} MHz, so it gives no lock time and no locked "
+                  "phase noise", flush=True)
+    except model.ModelError as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    print(f"model edges {low / 1e6:.4f} and {high / 1e6:.4f} MHz, {response.runs.count} response runs, "
+          f"{left_out} unsettled phases left out", flush=True)
+
+    # Transistor edges, searched from the model's edges on the same core
+    try:
+        lock_session = Session(open(folder / "lockrange.log", "w"))
+        lock_session.load(lock_deck(env, folder, drive))
+        runs = LockRuns(lock_session, drive, env["vdd"])
+
+        def locks(frequency, late):
+            result = runs.locks(frequency, late)
+            print(f"  {frequency / 1e6:9.4f} MHz {'late ' if late else 'early'} "
+                  f"{'locked' if result else 'not locked'}", flush=True)
+            return result
+
+        measured_low = transistor_edge(locks, low, -1, print)
+        measured_high = transistor_edge(locks, high, +1, print)
+    except (SimulationError, WaveformError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    width = measured_high - measured_low
+    if not width > 0:
+        print("error: the transistor lock range has no width", flush=True)
+        return 1
+
+    (folder / "model.json").write_text(json.dumps({
+        "corner": env["corner"], "f0": f0, "model_low": low, "model_high": high,
+        "transistor_low": measured_low, "transistor_high": measured_high,
+        "noise_frequency": frequency.tolist(), "fractional_noise": fractional.tolist(),
+        "unit_current": unit}, indent=1))
+    print(f"f0_mhz = {f0 / 1e6:.4f}")
+    print(f"t0_ns = {period / 6 * 1e9:.3f}")
+    print(f"model_low_mhz = {low / 1e6:.4f}")
+    print(f"model_high_mhz = {high / 1e6:.4f}")
+    print(f"transistor_low_mhz = {measured_low / 1e6:.4f}")
+    print(f"transistor_high_mhz = {measured_high / 1e6:.4f}")
+    print(f"low_edge_error_pct = {abs(low - measured_low) / width * 100:.2f}")
+    print(f"high_edge_error_pct = {abs(high - measured_high) / width * 100:.2f}")
+    print(f"jitter_ps = {jitter * 1e12:.2f}")
+    if lock is not None:
+        print(f"lock_time_us = {lock.time * 1e6:.3f}")
+        print("pn_10k_dbc is an estimate from .noise of the charging currents, not a periodic noise analysis")
+        print(f"pn_10k_dbc = {noise:.1f}")
+    print(f"unsettled_phases = {left_out}")
+    print(f"runs = {response.runs.count + runs.count}")
+    print(f"model_s = {process_time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
