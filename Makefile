@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain_equal
 CORNER ?= tt
 
-.PHONY: all requirements demo check test signoff sim crossings tables plots layout layout-png clean logic-sim flow
+.PHONY: all requirements demo check test signoff sim crossings crossing-lockrange tables plots layout layout-png clean logic-sim flow min-power
 
 all: check
 
@@ -16,7 +16,7 @@ requirements:
 # Run the chain at typical and plot clk_out against the tone difference
 demo: requirements layout
 	signoff sim signoff/incilock.toml chain_equal --corner tt
-	$(PYTHON) -m incilock.plots chain build/signoff/incilock.sim.chain_equal/spec/chain_equal/tt doc/chain_tt.png
+	$(PYTHON) -m incilock.plots chain build/signoff/incilock.sim.chain_equal/spec/chain_equal/tt --out doc/chain_tt.png
 
 # Install, test, then sign off every configuration
 check: test signoff
@@ -46,6 +46,10 @@ sim: layout
 crossings: layout
 	$(PYTHON) -m incilock.crossings
 
+# Lock-range searches at every crossing corner, outside CI, for the datasheet
+crossing-lockrange: layout
+	$(PYTHON) -m incilock.crossings --benches lockrange --jobs 5 --folder build/crossings
+
 # Core leaf cells, drawn into build/gds
 layout: requirements
 	$(PYTHON) layout/core.py
@@ -59,6 +63,13 @@ tables:
 	$(PYTHON) -m incilock.gmid
 	$(PYTHON) -m incilock.delay
 
+# Datasheet plots from the runs of the last make check, and of make crossing-lockrange if it has run
+plots:
+	$(PYTHON) -m incilock.plots lockrange build/signoff/incilock/spec/values.csv build/signoff/crossings/spec/values.csv \
+	  $(if $(wildcard build/crossings/lockrange.csv),--extra build/crossings/lockrange.csv) --out doc/lockrange.png
+	$(PYTHON) -m incilock.plots response build/signoff/incilock/spec/model/tt --out doc/phase_response.png
+	$(PYTHON) -m incilock.plots noise build/signoff/incilock/spec/model/tt --out doc/phase_noise.png
+
 # Clock divider bench in Icarus
 logic-sim:
 	$(PYTHON) -m incilock.clkdiv_sim --folder build/logic
@@ -66,6 +77,10 @@ logic-sim:
 # Clock divider through OpenROAD-flow-scripts, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py --folder build/flow
+
+# Lowest reader power at which chain_equal still locks, at each corner, into build/min_power
+min-power: layout
+	$(PYTHON) -m incilock.power_sweep
 
 clean:
 	rm -rf build

@@ -5,8 +5,8 @@ Each note is a design failure met while the chain was brought up, with its cause
 the cells and benches now carry. Every figure here comes from ngspice, from the bench that the note
 names or otherwise from a scratch deck of the same block, at tt unless a corner is given. Figures of
 the bias, pulse generator, ring and divider are from their extracted layout where the note says so,
-and from the schematic otherwise. The rectifier, band-pass and amplifier are schematic only. No
-figure comes from the model.
+and from the schematic otherwise. The rectifier, band-pass and amplifier are schematic only. The
+notes under Model say where a figure comes from the model.
 
 Rectifier and reader link
 -------------------------
@@ -136,6 +136,23 @@ Injection fault that the layout refused
    the layout script stops on such a port. The fault grounds the device's drain instead, which
    removes the injection just as well.
 
+Model
+-----
+
+**A fixed-point reading cut the high edge.** On the extracted core at tt the pulse resets stage 2
+at every arrival phase, so the measured shift falls with a slope near -1 across most of the cycle
+and jumps by exactly one cycle (from -0.403 to +0.602) where stage 3 trips. Right after the jump
+the shift falls steeply, from +0.593 at phase 0.4375 to +0.226 at 0.5625 (slopes of -3.7 and
+-2.2). The first cut of the model took the lock range from the fixed points whose slope lies
+between -2 and 0 (|lambda| < 1). The steep piece then left a hole between r = 0.23 and 0.59, so the
+model stopped with an error where the transistor search locked up to 5.86 MHz (r = 0.365). At
+those phases the ring alternates between two arrival phases from pulse to pulse with no slip, and
+the edge counter rightly calls that locked. The model now iterates the map from eight start phases
+over the lock definition's window (8 us of settling, 8 us judged) and calls a frequency locked
+when no start slips. It gives 2.664 and 5.739 MHz against the transistors' 2.700 and 5.860 MHz
+(model bench at tt, extracted core), errors of 1.1 % and 3.8 % of the width.
+test_extracted_response_gives_the_transistor_edges holds the recorded response to these edges.
+
 Crossings
 ---------
 
@@ -240,4 +257,56 @@ Time step of the lock-range runs
    wherever the later start failed first.
 
    On the extracted core at tt a 1.5 ns step gave 2.722 and 5.842 MHz against 2.699 and
-   5.855 MHz at 1 ns, a shift of 23 and 13 kHz, so the step stays 1 ns there too.
+   5.855 MHz at 1 ns, a shift of 23 and 13 kHz, so the step stays 1 ns for every run that can
+   decide an edge (see the next note).
+
+Lock-range search over its CPU budget
+   A search ran 37 to 41 transients at the 1 ns step and took 663 to 748 s of CPU in CI, against
+   420 s. The 4 MHz check from both start phases and the 40 kHz steps inside 3.6 to 4.4 MHz are
+   22 runs that lie hundreds of kHz from either edge. They now run in a second deck of the same
+   ngspice session at a 4 ns maximum step with ``.option bypass=1``, at 8 to 12 s a run against
+   20 to 30 s at 1 ns. A coarse failure is rerun at 1 ns, and so is every coarse pass less than
+   300 kHz inside an edge. Every run beyond the specification's edges is a 1 ns run without
+   bypass, so an edge is still a frequency that locks at 1 ns from both start phases, next to a
+   1 ns failure at most 10 kHz beyond it.
+
+   The first probe of the low edge is placed at 0.728 f0, and that of the high edge at 0.512 f0
+   plus 1.462 times the low edge found, both fitted to the 14 searches of the previous CI run. The
+   bracket grows from 20 kHz. Where the later start fails at an edge, the probe moves inwards from
+   10 kHz and the later start is run first. An edge takes 4 to 7 runs at 1 ns.
+
+   The new searches ran under signoff sim, three at a time next to other jobs. Their CPU times
+   moved by up to a fifth between repeats (ss_cold gave 399, 430 and 494 s with the same 36 runs),
+   and in the same conditions the 1 ns search at tt took 850 s against 732 s in CI. Every coarse
+   run locked, as every 1 ns run inside the specification had.
+
+   ================  ===========================  ================================
+   Row               1 ns search in CI            New search
+                     runs, CPU, edges (MHz)       runs (coarse), CPU, edges (MHz)
+   ================  ===========================  ================================
+   tt                39, 732 s, 2.706 / 5.858     31 (22), 334 s, 2.706 / 5.856
+   ss_cold           41, 735 s, 2.759 / 6.000     36 (22), 399 s, 2.760 / 6.001
+   ff_hot            37, 730 s, 2.635 / 5.664     33 (22), 389 s, 2.644 / 5.670
+   ss_cold sample 1  40, 741 s, 2.850 / 6.178     35 (22), 408 s, 2.842 / 6.186
+   ss_cold sample 2  40, 748 s, 2.888 / 6.289     35 (22), 418 s, 2.880 / 6.291
+   ff_hot sample 1   37, 710 s, 2.690 / 5.753     35 (22), 424 s, 2.689 / 5.754
+   ff_hot sample 2   40, 809 s, 2.754 / 5.929     35 (22), 441 s, 2.754 / 5.941
+   ff_hot_low_lv     37, 740 s, 3.274 / 7.107     35 (22), 398 s, 3.280 / 7.106
+   ================  ===========================  ================================
+
+   The edges are those of 1 ns runs and moved by 9 kHz or less, except the high edge of ff_hot
+   sample 2. That difference lies in the 1 ns map itself, because the later start fails at
+   5.939 MHz and locks at 5.941 MHz, and the new probes fell on the second.
+
+   A coarse step moves the edges, so it decides nothing near them. A whole search at tt with every
+   run at 4 ns and bypass gave edges of 2.786 and 5.837 MHz, 80 and 21 kHz from the 1 ns edges, and
+   one at 3 ns gave 2.735 and 5.872 MHz. The 300 kHz margin is three times the largest shift seen
+   at 4 ns (97 kHz on the schematic). Steps of 6 and 8 ns cost more than 4 ns, because more time
+   points are rejected.
+
+   Device bypass turns the decisions at the edges, so the 1 ns runs do without it. At tt with
+   bypass, 2.706 MHz failed from both starts and 5.868 MHz locked, the opposite of the runs without
+   it. In chain_equal at tt the option cut the CPU from 214 s to 187 s and left pulses, edges and
+   slips unchanged, but moved core_uw from 31.188 to 31.691 uW and let the divider start in its
+   other state, which moved clk_out by one injection period. The chain benches keep the default
+   options.

@@ -6,7 +6,7 @@ fault that the review showed with a concrete failing case, the fix that the desi
 bench or test that covers it. Rows 12 to 16 come from a second reading of the plan and the
 specification, and each was checked against the circuit as built. Rows 17 to 25 come from a
 reading of the landed schematic chain, with the crossing corners run on it, and from a reading of
-the plan for the drawn core. The figures in the failing cases of rows 1 to 16 are hand
+the plan for the drawn core. Rows 26 and 27 come from a reading of the plan for the model. The figures in the failing cases of rows 1 to 16 are hand
 calculations on the plan, and those of rows 17 to 25 come from the schematic benches named there.
 The figures in the fixes come from the benches in the last column, on the extracted core where the
 row says so and on the schematic otherwise.
@@ -218,3 +218,27 @@ row says so and on the schematic otherwise.
        from the measured f0, so most of a search's runs are the 40 kHz steps inside 3.6 to
        4.4 MHz.
      - The lockrange figures runs and search_s, the CI time in the README.
+   * - 26
+     - One pulse resets stage 2 at any arrival phase, so the shift jumps by about half a cycle
+       where stage 3 trips. Read within one period, a 0.52-cycle delay looks like a 0.48-cycle
+       advance, and the model's high edge lands near 1.93 f0 against the 1.52 f0 measured, about
+       half the lock range's width off against a 10 % row.
+     - high
+     - The model bench counts osc edges from before the pulse and reads the shift at the 4th and
+       6th edge after its reference edge, so whole cycles stay in the shift. A phase whose two
+       readings differ by more than 0.01 cycle is left out. The model iterates the map with the
+       whole cycles kept, so only a 1:1 lock counts. On the extracted core at tt the jump is a
+       whole cycle (-0.40 to +0.60), and the model's edges fall 1.1 % and 3.8 % of the width
+       from the transistor search's.
+     - tests/test_model.py (a response jumping from -0.52 to +0.35 cycle, and the recorded
+       extracted response), model_low_edge and model_high_edge.
+   * - 27
+     - A wider pulse cannot fail the model's row. The model's high edge drops under 4.4 MHz only
+       if the advance per pulse falls under 0.125 cycle, which needs a pulse over 3.25 T0, while
+       the 4 MHz drive's high phase caps it near 125 ns (2.9 T0).
+     - medium
+     - The planted model fault weakens the injection instead. injection_resistor_long draws R_S
+       20 times too long (2400 um, about 2.2 Mohm), which closes the model's window inside
+       3.6 to 4.4 MHz while 4 MHz still locks, so the bench completes.
+     - model_window_low and model_window_high (rows of the project's own), and the fault
+       injection_resistor_long in the faults check of signoff/incilock.toml.

@@ -31,12 +31,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at every crossing corner.")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--folder", default="build/crossings")
+    parser.add_argument("--benches", nargs="+", default=BENCHES, help="benches to run (default: the shortest of each block)")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run every pair, one ngspice a worker
-    pairs = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    pairs = [(bench, corner) for bench in args.benches for corner in CORNERS]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         futures = {pair: pool.submit(run, *pair, folder) for pair in pairs}
         results = {}
@@ -49,6 +50,13 @@ def main(argv=None):
     lines += [f"| {bench} | {corner} | {results[bench, corner]} |" for bench, corner in pairs]
     (folder / "summary.md").write_text("\n".join(lines) + "\n")
     print(f"summary in {folder / 'summary.md'}")
+
+    # Keep the lock ranges for the datasheet's plot
+    ranges = [(corner, re.search(r"low_mhz=([\d.]+)", results[bench, corner]),
+               re.search(r"high_mhz=([\d.]+)", results[bench, corner])) for bench, corner in pairs if bench == "lockrange"]
+    if ranges:
+        (folder / "lockrange.csv").write_text("corner,low_mhz,high_mhz\n" + "".join(
+            f"{corner},{low.group(1)},{high.group(1)}\n" for corner, low, high in ranges if low and high))
     return 1 if any(value.startswith("error") for value in results.values()) else 0
 
 

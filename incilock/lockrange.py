@@ -8,12 +8,22 @@ SPEC_HIGH = 4.4e6
 FINE_STEP = 40e3
 RESOLUTION = 10e3
 
-# Edges in f/f0 measured on the extracted core at tt, ss_cold and the two worst crossings
-PREDICTED_LOW = 0.72
-PREDICTED_HIGH = 1.57
+# Edges in f/f0, the means of the 14 CI searches on the extracted core (three corners, ten mismatch
+# samples and ff_hot_low_lv), whose edges lay up to 61 and 128 kHz from them
+PREDICTED_LOW = 0.728
+PREDICTED_HIGH = 1.576
 
-# First probes beyond the specification's edges sit 160 kHz apart, so that four halvings reach 10 kHz
-BRACKET_STEP = 160e3
+# High edge as a line in f0 and the low edge found, fitted to the same 14 searches, whose high edges
+# lay up to 52 kHz from it. Both edges widen with the injection's strength, so the low edge places
+# the first high probe better than f0 alone.
+HIGH_FROM_LOW = (0.512, 1.462)
+
+# First step beyond the first probe, doubled at each further step
+BRACKET_STEP = 20e3
+
+# A coarse pass is trusted only this far inside an edge, three times the largest shift that the
+# coarse step gave an edge (97 kHz, at 4 ns on the schematic)
+COARSE_MARGIN = 300e3
 
 # A 1:1 lock is not expected below half or above twice f0, and a harmonic lock fails the grid
 GUARD_LOW = 0.5
@@ -29,6 +39,7 @@ class Edges:
     low: float
     high: float
     runs: list = field(default_factory=list)
+    coarse_runs: list = field(default_factory=list)
 
 
 def _fine_steps(start, limit, step, sign):
@@ -47,40 +58,71 @@ class Search:
     """Find both lock-range edges of a core with locks(frequency, late) -> bool.
 
     late=True starts the drive half a period later. free_running is the ring's own frequency f0,
-    which places the probes beyond the specification's edges and the guards. An edge is the last
-    frequency that locks from both start phases, next to the first failure going outwards."""
+    which places the first probes beyond the specification's edges and the guards. An edge is the
+    last frequency that locks from both start phases, next to the first failure going outwards.
+
+    coarse(frequency, late) -> bool, where given, is a cheaper run that serves only the 4 MHz check
+    and the steps inside the specification. A coarse failure is rerun with locks(), and so is every
+    coarse pass that ends up within `margin` of an edge, so each edge and its neighbours come from
+    locks() alone."""
 
     def __init__(self, locks, free_running, center=CENTER, spec_low=SPEC_LOW, spec_high=SPEC_HIGH,
-                 fine_step=FINE_STEP, resolution=RESOLUTION, bracket_step=BRACKET_STEP, report=print):
+                 fine_step=FINE_STEP, resolution=RESOLUTION, bracket_step=BRACKET_STEP, report=print,
+                 coarse=None, margin=COARSE_MARGIN):
         if fine_step > 40e3:
             raise ValueError("fine steps must be at most 40 kHz")
         if not free_running > 0:
             raise SearchError(f"free-running frequency {free_running!r} is not positive")
-        self.locks, self.center, self.resolution, self.report = locks, center, resolution, report
+        self.locks, self.coarse, self.margin = locks, coarse, margin
+        self.free_running, self.center, self.resolution, self.report = free_running, center, resolution, report
         self.fine_step, self.bracket_step = fine_step, bracket_step
         self.limits = {
-            -1: (spec_low, free_running * PREDICTED_LOW, free_running * GUARD_LOW),
-            +1: (spec_high, free_running * PREDICTED_HIGH, free_running * GUARD_HIGH),
+            -1: (spec_low, free_running * GUARD_LOW),
+            +1: (spec_high, free_running * GUARD_HIGH),
         }
         self.runs = []
+        self.coarse_runs = []
+        self.low = None
 
-    def run(self, frequency, late=False):
-        locked = bool(self.locks(frequency, late))
-        self.runs.append((frequency, late, locked))
-        self.report(f"  {frequency / 1e6:9.4f} MHz {'late ' if late else 'early'} {'locked' if locked else 'not locked'}")
+    def run(self, frequency, late=False, coarse=False):
+        # Reuse a point already run, because the simulator repeats itself exactly
+        locks, runs = (self.coarse, self.coarse_runs) if coarse else (self.locks, self.runs)
+        for earlier, phase, locked in runs:
+            if (earlier, phase) == (frequency, late):
+                return locked
+        locked = bool(locks(frequency, late))
+        runs.append((frequency, late, locked))
+        self.report(f"  {frequency / 1e6:9.4f} MHz {'late ' if late else 'early'} {'coarse' if coarse else 'fine  '} "
+                    f"{'locked' if locked else 'not locked'}")
         return locked
 
+    def inside(self, frequency, late=False):
+        """Run a point of the 4 MHz check or of the steps inside the specification, coarsely first where
+        a coarse run is given."""
+        if self.coarse is not None and self.run(frequency, late, coarse=True):
+            return True
+        return self.run(frequency, late)
+
     def both(self, frequency):
-        early = (frequency, False, True) in self.runs or self.run(frequency)
-        return early and self.run(frequency, late=True)
+        # Take the later start first, because it is the one that failed when this is called
+        return self.run(frequency, late=True) and self.run(frequency)
+
+    def predicted(self, sign):
+        if sign < 0:
+            return self.free_running * PREDICTED_LOW
+        if self.low is None:
+            return self.free_running * PREDICTED_HIGH
+        offset, slope = HIGH_FROM_LOW
+        return self.free_running * offset + slope * self.low
 
     def bracket(self, sign, last):
         """Probe beyond the last pass until a failure lies next to a pass; return both."""
-        _, predicted, guard = self.limits[sign]
+        guard = self.limits[sign][1]
         if sign * (guard - last) <= 0:
             raise SearchError(f"still locked at {last / 1e6:g} MHz, past the guard of {guard / 1e6:g} MHz, "
                               "so the edge is not found")
         step = self.bracket_step
+        predicted = self.predicted(sign)
         probe = predicted if sign * (predicted - last) >= step else last + sign * step
         probe = round(min(probe, guard) if sign > 0 else max(probe, guard), -3)
 
@@ -108,18 +150,44 @@ class Search:
 
     def edge(self, sign):
         # Step finely out to the specification's edge, then bracket beyond it
-        passed, failed = self.center, None
+        steps = [self.center]
+        failed = None
         for frequency in _fine_steps(self.center, self.limits[sign][0], self.fine_step, sign):
-            if not self.run(frequency):
+            if not self.inside(frequency):
                 failed = frequency
                 break
-            passed = frequency
+            steps.append(frequency)
+        passed = steps[-1]
         if failed is None:
             passed, failed = self.bracket(sign, passed)
 
-        # Bisect the first failure against the last pass
-        passed, failed = self.bisect(passed, failed, self.run)
-        return self.confirm_late(sign, passed)
+        # Bisect the first failure against the last pass at the fine step, then rerun coarse passes
+        # inside the edge that lie near it
+        while True:
+            if self.run(passed):
+                passed, failed = self.bisect(passed, failed, self.run)
+                edge = self.confirm_late(sign, passed)
+                failed = self.recheck(sign, edge)
+                if failed is None:
+                    return edge
+            else:
+                failed = passed
+            if failed == self.center:
+                raise SearchError(f"the core does not lock at {self.center / 1e6:g} MHz at the fine step")
+            passed = steps[steps.index(failed) - 1]
+
+    def recheck(self, sign, edge):
+        """Rerun, innermost first, the coarse passes between the centre and the edge that lie within the
+        margin of the edge; return the first failure.
+
+        A coarse step moves the edges, so a coarse pass close to an edge does not show that the fine
+        run locks there."""
+        doubtful = {(frequency, late) for frequency, late, locked in self.coarse_runs
+                    if locked and sign * (frequency - self.center) >= 0 and 0 < sign * (edge - frequency) < self.margin}
+        for frequency, late in sorted(doubtful, key=lambda point: (sign * point[0], point[1])):
+            if not self.run(frequency, late):
+                return frequency
+        return None
 
     def confirm_late(self, sign, passed):
         """Rerun the passing end point from the later start; the worse result counts.
@@ -127,16 +195,19 @@ class Search:
         A later start can only turn the failing end point into a pass, which the worse result ignores.
         Where the later start fails, the probe moves inwards in growing steps until both starts lock,
         and the edge is bisected again with both."""
-        if passed == self.center or self.run(passed, late=True):
+        if self.run(passed, late=True):
             return passed
         failed = passed
-        step = 2 * self.resolution
+        step = self.resolution
         while True:
             candidate = passed - sign * step
             if sign * (candidate - self.center) <= 0:
                 candidate = self.center
-            if candidate == self.center or self.both(candidate):
+            if self.both(candidate):
                 break
+            if candidate == self.center:
+                raise SearchError(f"the core does not lock at {self.center / 1e6:g} MHz from both starts "
+                                  "at the fine step")
             failed = candidate
             step *= 2
         candidate, failed = self.bisect(candidate, failed, self.both)
@@ -155,11 +226,11 @@ class Search:
 
     def search(self):
         self.report(f"  centre {self.center / 1e6:g} MHz")
-        if not (self.run(self.center) and self.run(self.center, late=True)):
+        if not (self.inside(self.center) and self.inside(self.center, late=True)):
             raise SearchError(f"the core does not lock at {self.center / 1e6:g} MHz")
-        low = self.edge(-1)
+        self.low = self.edge(-1)
         high = self.edge(+1)
-        return Edges(low=low, high=high, runs=list(self.runs))
+        return Edges(low=self.low, high=high, runs=list(self.runs), coarse_runs=list(self.coarse_runs))
 
 
 def search(locks, free_running, **settings):

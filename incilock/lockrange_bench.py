@@ -20,6 +20,15 @@ AMP_STOP = 5e-6
 AMP_WINDOW = (2.5e-6, 5e-6)
 STOP = 16.2e-6
 STEP = 1e-9
+TITLE = "lockrange core drive"
+
+# Hold the edges' runs at 1 ns without device bypass, because 1.5 ns moved the edges at tt by 13 to
+# 23 kHz and bypass turned the decisions at 2.706 and 5.868 MHz there. The steps inside the
+# specification lie hundreds of kHz from either edge and run in a second deck at 4 ns with bypass,
+# which moved the edges at tt by 80 and 21 kHz and decided every step as 1 ns did at tt, ss_cold and ff_hot.
+COARSE_STEP = 4e-9
+COARSE_OPTIONS = "bypass=1"
+COARSE_TITLE = "lockrange core drive, coarse"
 
 # Free-running ring with the drive held low
 FREE_STOP = 5e-6
@@ -54,15 +63,15 @@ iload sq 0 dc 0
     return write_deck(folder / "amplifier.sp", "lockrange amplifier drive", env["header"], env["netlist"], body)
 
 
-def lock_deck(env, folder, drive, step=STEP):
-    # Hold the step at 1 ns, because at 2 to 4 ns the low lock edge at tt moved by 34 to 97 kHz
+def lock_deck(env, folder, drive, step=STEP, options="", name="lockrange.sp", title=TITLE):
+    option = f".option {options}\n" if options else ""
     body = f"""{core_bench(env)}
 vdrive drive 0 pulse({drive["low"]} {drive["high"]} 0 {drive["ramp"]} {drive["ramp"]} 124n 250n)
 rsource drive sq {drive["resistance"]}
 .save v(clk_out)
-.tran {step:g} {STOP} 0 {step:g}
+{option}.tran {step:g} {STOP} 0 {step:g}
 """
-    return write_deck(folder / "lockrange.sp", "lockrange core drive", env["header"], env["netlist"], body)
+    return write_deck(folder / name, title, env["header"], env["netlist"], body)
 
 
 def levels(time, value, window=AMP_WINDOW):
@@ -111,16 +120,28 @@ def measure_amplifier(env, folder):
 class LockRuns:
     """Transients of the driven core in one ngspice session, ended early once they have slipped."""
 
-    def __init__(self, session, drive, vdd):
-        self.session, self.drive, self.vdd = session, drive, vdd
+    def __init__(self, session, drive, vdd, circuit=None):
+        self.session, self.drive, self.vdd, self.circuit = session, drive, vdd, circuit
         self.count = 0
         self.started = 0.0
+        self.select()
         for checkpoint in [FREE_STOP, *CHECKPOINTS]:
             session.command(f"stop when time = {checkpoint:.4g}")
+
+    def select(self):
+        """Make this object's circuit the current one, where the session holds several decks."""
+        if self.circuit is None:
+            return
+        listed = [line.split("\t") for line in self.session.command("setcirc")]
+        numbers = [fields[-2].strip() for fields in listed if len(fields) >= 2 and fields[-1].strip() == self.circuit]
+        if len(numbers) != 1:
+            raise SimulationError(f"{len(numbers)} circuits titled {self.circuit!r} in the session")
+        self.session.command(f"setcirc {numbers[0]}")
 
     def start(self, low, high, delay, period):
         ramp = self.drive["ramp"]
         self.started = process_time()
+        self.select()
         self.session.command("destroy all")
         self.session.command(f"alter @vdrive[pulse] = [ {low} {high} {delay} {ramp} {ramp} {period / 2 - ramp} {period} ]")
         self.session.command("run")
@@ -176,30 +197,41 @@ class LockRuns:
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock-range search of the core under signoff.")
     parser.add_argument("--step", type=float, default=STEP, help="maximum time step of the lock runs in s")
+    parser.add_argument("--coarse-step", type=float, default=COARSE_STEP,
+                        help="maximum time step of the runs inside the specification in s, 0 to run them at --step")
     args = parser.parse_args(argv)
     env = signoff_environment()
     folder = env["folder"]
-    print(f"lockrange at {env['corner']}, vdd {env['vdd']} V, step {args.step * 1e9:g} ns", flush=True)
+    inside = ""
+    if args.coarse_step:
+        inside = f", {args.coarse_step * 1e9:g} ns with {COARSE_OPTIONS} inside the specification"
+    print(f"lockrange at {env['corner']}, vdd {env['vdd']} V, step {args.step * 1e9:g} ns{inside}", flush=True)
     try:
         drive = measure_amplifier(env, folder)
         session = Session(open(folder / "lockrange.log", "w"))
         session.load(lock_deck(env, folder, drive, args.step))
+        if args.coarse_step:
+            session.load(lock_deck(env, folder, drive, args.coarse_step, COARSE_OPTIONS, "lockrange_coarse.sp",
+                                   COARSE_TITLE))
     except (SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
 
     # Measure f0, then search in the same session
     started = process_time()
-    runs = LockRuns(session, drive, env["vdd"])
     try:
+        runs = LockRuns(session, drive, env["vdd"], TITLE if args.coarse_step else None)
+        coarse_runs = LockRuns(session, drive, env["vdd"], COARSE_TITLE) if args.coarse_step else None
         free_running = runs.free_running()
         print(f"free-running ring: {free_running / 1e6:.4f} MHz", flush=True)
-        edges = search(runs.locks, free_running, report=lambda line: print(line, flush=True))
+        edges = search(runs.locks, free_running, report=lambda line: print(line, flush=True),
+                       coarse=coarse_runs.locks if coarse_runs else None)
     except (SearchError, SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
     seconds = process_time() - started
-    print(f"runs = {runs.count}")
+    print(f"runs = {runs.count + (coarse_runs.count if coarse_runs else 0)}")
+    print(f"coarse_runs = {coarse_runs.count if coarse_runs else 0}")
     print(f"search_s = {seconds:.1f}")
     print(f"f0_mhz = {free_running / 1e6:.4f}")
     print(f"low_mhz = {edges.low / 1e6:.4f}")

@@ -25,7 +25,8 @@ READ_EDGES = (4, 6)
 SETTLED = 0.01
 PHASES = 16
 REFINE = 1e-9
-STOP_CYCLES = 8
+# Runs end two periods of the slowest corner's ring after the last edge read
+LONGEST_PERIOD = 330e-9
 
 # Transistor search from the model's edges
 SEARCH_STEP = 40e3
@@ -132,7 +133,7 @@ class ResponseRuns:
         time, osc, node = self.run(None)
         edges = rising_edges(time, osc, self.vdd / 2)
         later = edges[edges > REFERENCE_AFTER]
-        if later.size < STOP_CYCLES:
+        if later.size < max(READ_EDGES) + 1:
             raise WaveformError(f"the free-running ring gave {later.size} osc edges after "
                                 f"{REFERENCE_AFTER * 1e6:g} us")
         settled = node[time > REFERENCE_AFTER]
@@ -267,7 +268,7 @@ def main(argv=None):
         # Free-running ring and its phase response to one pulse
         session = Session(open(folder / "response.log", "w"))
         first = ResponseRuns(session, drive, env["vdd"])
-        stop = REFERENCE_AFTER + (STOP_CYCLES + 2) * 300e-9
+        stop = REFERENCE_AFTER + (max(READ_EDGES) + 2) * LONGEST_PERIOD
         session.load(response_deck(env, folder, drive, stop))
         free_edges, period, node = first.free()
         f0 = 1 / period

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from incilock.lockrange import SearchError, search
+from incilock.lockrange import COARSE_MARGIN, HIGH_FROM_LOW, PREDICTED_LOW, SearchError, search
 
 CASES = Path(__file__).parent / "cases"
 FREE_RUNNING = 4.35e6
@@ -71,6 +71,18 @@ def test_late_start_moves_a_bracketed_edge_inwards():
     assert 6.09e6 <= edges.high <= 6.1e6
 
 
+@pytest.mark.parametrize("inside", [3e3, 8e3, 18e3])
+def test_late_start_failing_just_inside_takes_few_runs(inside):
+    high = 5.866e6
+    edges = search(window(2.706e6, high, late_high=high - inside), 3.7311e6, report=quiet,
+                   coarse=window(2.706e6, high))
+    beyond = [run for run in edges.runs if run[0] > 4.4e6]
+    print(f"late start's edge {inside / 1e3:g} kHz inside the early one: found {edges.high / 1e6:.4f} MHz "
+          f"with {len(beyond)} fine runs beyond 4.4 MHz")
+    assert high - inside - 10e3 <= edges.high <= high - inside
+    assert len(beyond) <= 7
+
+
 @pytest.mark.parametrize("side", ["low", "high"])
 def test_worse_of_two_orders_counts(side):
     if side == "low":
@@ -127,8 +139,99 @@ def test_run_count_of_a_plain_window_is_bounded(free_running, skew):
     full = sum(locked for _, _, locked in edges.runs)
     print(f"f0 {free_running / 1e6:g} MHz, window {skew:g} times the prediction: {len(edges.runs)} runs, "
           f"{full} of them locked")
-    assert len(edges.runs) <= 44
+    assert len(edges.runs) <= 48
     assert full <= 36
+
+
+@pytest.mark.parametrize("free_running, low_offset, high_offset", [(3.56e6, 60e3, 40e3), (3.73e6, 20e3, -10e3),
+                                                                   (3.86e6, -50e3, 50e3), (4.53e6, 10e3, -50e3)])
+def test_edges_near_the_prediction_take_few_runs(free_running, low_offset, high_offset):
+    low = round(free_running * PREDICTED_LOW + low_offset, -3)
+    offset, slope = HIGH_FROM_LOW
+    high = round(free_running * offset + slope * low + high_offset, -3)
+    edges = search(window(low, high), free_running, report=quiet, coarse=window(low, high))
+    beyond = [run for run in edges.runs if not 3.6e6 <= run[0] <= 4.4e6]
+    print(f"f0 {free_running / 1e6:g} MHz, edges {low_offset / 1e3:+g} and {high_offset / 1e3:+g} kHz off the "
+          f"prediction: {len(beyond)} fine runs beyond the specification")
+    assert low <= edges.low <= low + 10e3 and high - 10e3 <= edges.high <= high
+    assert len(beyond) <= 12
+
+
+def narrow(low, high, by):
+    """A coarse core whose window is `by` narrower at each end."""
+    return window(low + by, high - by)
+
+
+def assert_fine_edges(edges):
+    """Both starts lock at each edge, and a failure lies 10 kHz or less beyond it, all from fine runs."""
+    for edge, sign in ((edges.low, -1), (edges.high, +1)):
+        assert (edge, False, True) in edges.runs and (edge, True, True) in edges.runs
+        assert any(not locked and 0 < sign * (frequency - edge) <= 10e3 for frequency, _, locked in edges.runs)
+
+
+@pytest.mark.parametrize("by", [-30e3, 0.0, 50e3])
+def test_coarse_runs_serve_only_the_inside(by):
+    fine = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet)
+    edges = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet, coarse=narrow(2.71e6, 5.86e6, by))
+    coarse = sorted({frequency for frequency, _, _ in edges.coarse_runs})
+    print(f"coarse window {by / 1e3:+g} kHz narrower: {len(edges.coarse_runs)} coarse runs from "
+          f"{coarse[0] / 1e6:g} to {coarse[-1] / 1e6:g} MHz, {len(edges.runs)} fine runs, "
+          f"edges {edges.low / 1e6:.4f} and {edges.high / 1e6:.4f} MHz")
+    assert (edges.low, edges.high) == (fine.low, fine.high)
+    assert all(3.6e6 <= frequency <= 4.4e6 for frequency in coarse)
+    assert len(edges.coarse_runs) == 22 and all(locked for _, _, locked in edges.coarse_runs)
+    assert all(not 3.6e6 <= frequency <= 4.4e6 for frequency, _, _ in edges.runs)
+    assert_fine_edges(edges)
+
+
+def test_coarse_failure_inside_is_rerun_at_the_fine_step():
+    def coarse(frequency, late=False):
+        return 2.71e6 <= frequency <= 5.86e6 and frequency not in (3.8e6, 4.2e6)
+
+    edges = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet, coarse=coarse)
+    print(f"coarse runs fail at 3.8 and 4.2 MHz: fine reruns {[run for run in edges.runs if 3.6e6 <= run[0] <= 4.4e6]}")
+    assert (3.8e6, False, True) in edges.runs and (4.2e6, False, True) in edges.runs
+    assert 2.71e6 <= edges.low <= 2.72e6 and 5.85e6 <= edges.high <= 5.86e6
+
+
+@pytest.mark.parametrize("low, high", [(3.655e6, 5.86e6), (2.71e6, 4.333e6), (3.803e6, 4.217e6)])
+def test_coarse_pass_near_an_edge_is_rerun_at_the_fine_step(low, high):
+    fine = search(window(low, high), 3.73e6, report=quiet)
+    edges = search(window(low, high), 3.73e6, report=quiet, coarse=window(3.3e6, 5.0e6))
+    print(f"fine window {low / 1e6:g} to {high / 1e6:g} MHz, coarse 3.3 to 5 MHz: found {edges.low / 1e6:.4f} to "
+          f"{edges.high / 1e6:.4f} MHz with {len(edges.runs)} fine runs, {fine.low / 1e6:.4f} to "
+          f"{fine.high / 1e6:.4f} MHz without coarse runs")
+    assert (edges.low, edges.high) == (fine.low, fine.high)
+    assert low <= edges.low <= low + 10e3 and high - 10e3 <= edges.high <= high
+    assert len({(frequency, late) for frequency, late, _ in edges.runs}) == len(edges.runs)
+    assert_fine_edges(edges)
+
+
+def test_coarse_passes_within_the_margin_are_rerun():
+    edges = search(window(3.42e6, 5.86e6), 3.73e6, report=quiet, coarse=window(3.0e6, 6.0e6))
+    rerun = sorted(frequency for frequency, _, _ in edges.runs if 3.6e6 <= frequency <= 4.4e6)
+    print(f"edges {edges.low / 1e6:.4f} and {edges.high / 1e6:.4f} MHz, fine reruns inside at {rerun}")
+    assert 3.42e6 <= edges.low <= 3.43e6 and 5.85e6 <= edges.high <= 5.86e6
+    steps = [3.6e6 + 40e3 * count for count in range(10)]
+    assert rerun == [frequency for frequency in steps if frequency - edges.low < COARSE_MARGIN]
+    assert len(rerun) < len(steps)
+
+
+def test_coarse_hole_inside_the_specification_is_reported():
+    locks = lock_map(CASES / "lock_map_hole.csv")
+    edges = search(locks, FREE_RUNNING, report=quiet, coarse=locks)
+    print(f"hole at 4.15 to 4.19 MHz in both: found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz")
+    assert 4.14e6 <= edges.high < 4.15e6
+    assert 3.42e6 <= edges.low <= 3.43e6
+
+
+@pytest.mark.parametrize("late_low", [None, 4.01e6])
+def test_fine_failure_at_the_centre_is_an_error(late_low):
+    low = 3.0e6 if late_low else 4.01e6
+    print(f"a core that locks at 4 MHz only with the coarse step ({'late start' if late_low else 'both starts'}) "
+          "must stop the search")
+    with pytest.raises(SearchError, match="does not lock at 4 MHz"):
+        search(window(low, 4.5e6, late_low=late_low), FREE_RUNNING, report=quiet, coarse=window(3.0e6, 5.0e6))
 
 
 def test_steps_never_exceed_40_khz_inside_the_specification():
@@ -144,3 +247,20 @@ def test_steps_never_exceed_40_khz_inside_the_specification():
     print(f"{len(inside)} frequencies inside the specification, widest step {max(gaps) / 1e3:.0f} kHz")
     assert max(gaps) <= 40e3 + 1
     assert inside[0] == pytest.approx(3.6e6) and inside[-1] == pytest.approx(4.4e6)
+
+
+def test_steps_inside_the_specification_run_coarse_and_locked():
+    tried = []
+
+    def coarse(frequency, late=False):
+        tried.append(frequency)
+        return 3.0e6 <= frequency <= 5.0e6
+
+    edges = search(window(3.0e6, 5.0e6), FREE_RUNNING, report=quiet, coarse=coarse)
+    inside = sorted(set(tried))
+    gaps = [high - low for low, high in zip(inside, inside[1:])]
+    print(f"{len(inside)} coarse frequencies, widest step {max(gaps) / 1e3:.0f} kHz")
+    assert max(gaps) <= 40e3 + 1
+    assert inside[0] == pytest.approx(3.6e6) and inside[-1] == pytest.approx(4.4e6)
+    assert all(locked for _, _, locked in edges.coarse_runs)
+    assert (4.0e6, True, True) in edges.coarse_runs
