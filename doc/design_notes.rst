@@ -139,19 +139,21 @@ Injection fault that the layout refused
 Model
 -----
 
-**A fixed-point reading cut the high edge.** On the extracted core at tt the pulse resets stage 2
-at every arrival phase, so the measured shift falls with a slope near -1 across most of the cycle
-and jumps by exactly one cycle (from -0.403 to +0.602) where stage 3 trips. Right after the jump
-the shift falls steeply, from +0.593 at phase 0.4375 to +0.226 at 0.5625 (slopes of -3.7 and
--2.2). The first cut of the model took the lock range from the fixed points whose slope lies
-between -2 and 0 (|lambda| < 1). The steep piece then left a hole between r = 0.23 and 0.59, so the
-model stopped with an error where the transistor search locked up to 5.86 MHz (r = 0.365). At
-those phases the ring alternates between two arrival phases from pulse to pulse with no slip, and
-the edge counter rightly calls that locked. The model now iterates the map from eight start phases
-over the lock definition's window (8 us of settling, 8 us judged) and calls a frequency locked
-when no start slips. It gives 2.664 and 5.739 MHz against the transistors' 2.700 and 5.860 MHz
-(model bench at tt, extracted core), errors of 1.1 % and 3.8 % of the width.
-test_extracted_response_gives_the_transistor_edges holds the recorded response to these edges.
+A fixed-point reading cut the high edge
+   On the extracted core at tt the pulse resets stage 2 at every arrival phase, so the measured
+   shift falls with a slope near -1 across most of the cycle and jumps by exactly one cycle (from
+   -0.403 to +0.602) where stage 3 trips. Right after the jump the shift falls steeply, from +0.593
+   at phase 0.4375 to +0.226 at 0.5625 (slopes of -3.7 and -2.2). The first cut of the model took
+   the lock range from the fixed points whose slope lies between -2 and 0 (a contraction factor
+   between -1 and 1). The steep piece then left a hole between r = 0.23 and 0.59, so the model
+   stopped with an error where the transistor search locked up to 5.86 MHz (r = 0.365). At those
+   phases the ring alternates between two arrival phases from pulse to pulse with no slip, and the
+   edge counter rightly calls that locked. The model now iterates the map from eight start phases
+   over the lock definition's window (8 us of settling, 8 us judged) and calls a frequency locked
+   when no start slips. It gives 2.667 and 5.746 MHz against the transistors' 2.700 and 5.860 MHz
+   (model bench at tt, extracted core, CI run of commit 3d60a1a), errors of 1.0 % and 3.6 % of the
+   width. test_extracted_response_gives_the_transistor_edges holds the recorded response to these
+   edges.
 
 Crossings
 ---------
@@ -209,6 +211,15 @@ Divider ratio counted from the expected spacing
    divider_ratio first counted clk_out periods as the span over the expected 500 ns, so a divider
    that divided by three still printed 2. It now counts periods from the measured spacing of the
    first two edges, as ring_free does.
+
+Coarser steps in the front-end benches
+   To cut CI's CPU time, the front-end benches were run at tt with coarser maximum steps on a copy
+   of the project (signoff sim). backscatter_depth and rect_ripple at 0.1 ns in place of 20 ps
+   gave 2.994 dB against 3.110 dB at ff_hot (under the 3 dB row), a ripple of 208.7 mV against
+   212.1 mV at tt, and a switched-cycle band-pass floor of 12.1 mV against 8.5 mV at ss_cold.
+   chain_equal at 0.2 ns in place of 0.1 ns locked at tt and ss_cold with 31.36 uW against
+   31.19 uW. The rectifier's figures depend on the step at these sizes, so every front-end bench
+   keeps its step, and CI stays over its CPU budget (signoff/pending, ci_time).
 
 Parameters inside .control
    .csparam does not work inside .control. It must stand in the netlist, after .tran.

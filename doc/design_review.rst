@@ -186,8 +186,10 @@ row says so and on the schematic otherwise.
      - Partly open. The search ends a run as soon as the clock has clearly slipped, brackets each
        edge from the measured f0 outside 3.6 to 4.4 MHz, and keeps every gate (4 MHz locking from
        both phases, 40 kHz steps inside the specification's edges, 10 kHz resolution, the
-       late-start rerun). On the extracted core a search still runs 37 to 41 transients, and CI
-       stays over 150 CPU minutes (listed in signoff/pending as search_time and ci_time).
+       late-start rerun). The 22 runs inside 3.6 to 4.4 MHz run at a 4 ns step with device bypass,
+       and every run that can decide an edge at 1 ns. A search took 395 to 512 s of CPU in the
+       CI run of commit 3d60a1a, and the whole CI 209 CPU minutes, still over 150 (listed in
+       signoff/pending as search_time and ci_time).
      - tests/test_lockrange.py, the CI time in the README.
    * - 22
      - The clamp was estimated to need 1.55 V at ss and -20 C, more than the source leaves at
@@ -228,7 +230,7 @@ row says so and on the schematic otherwise.
        6th edge after its reference edge, so whole cycles stay in the shift. A phase whose two
        readings differ by more than 0.01 cycle is left out. The model iterates the map with the
        whole cycles kept, so only a 1:1 lock counts. On the extracted core at tt the jump is a
-       whole cycle (-0.40 to +0.60), and the model's edges fall 1.1 % and 3.8 % of the width
+       whole cycle (-0.40 to +0.60), and the model's edges fall 1.0 % and 3.6 % of the width
        from the transistor search's.
      - tests/test_model.py (a response jumping from -0.52 to +0.35 cycle, and the recorded
        extracted response), model_low_edge and model_high_edge.
@@ -239,6 +241,8 @@ row says so and on the schematic otherwise.
      - medium
      - The planted model fault weakens the injection instead. injection_resistor_long draws R_S
        20 times too long (2400 um, about 2.2 Mohm), which closes the model's window inside
-       3.6 to 4.4 MHz while 4 MHz still locks, so the bench completes.
+       3.6 to 4.4 MHz while 4 MHz still locks, so the bench completes. With the patch the model
+       bench gave a window of 3.32 to 4.00 MHz and transistor edges of 3.40 to 4.02 MHz
+       (signoff sim at tt on a patched copy).
      - model_window_low and model_window_high (rows of the project's own), and the fault
        injection_resistor_long in the faults check of signoff/incilock.toml.

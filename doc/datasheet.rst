@@ -1,0 +1,568 @@
+incilock datasheet
+==================
+
+incilock is a crystal-less 2 MHz clock for a battery-free tag on SKY130. The reader powers the tag
+with two carriers, 404 MHz and 408 MHz. The tag's rectifier is nonlinear, so its output vdc carries
+the carriers' 4 MHz difference (the second-order intermodulation, or IM2, tone) as a ripple on the
+harvested supply. incilock filters that ripple, squares it, turns each rising edge into a short
+current pulse and injection-locks a three-stage current-starved ring oscillator to it. A
+divide-by-two gives clk_out at 2 MHz, which also drives the backscatter switch, so the uplink runs
+on the reader's own frequency with no crystal and no trim. An optional logic divider
+(incilock_clkdiv) makes a second, slower clock from clk_out.
+
+The technique comes from Z. Chang et al., "A Crystal-Less Clock Generation Technique for
+Battery-Free Wireless Systems", IEEE Transactions on Circuits and Systems I, vol. 69, no. 12,
+2022, which built it in 65 nm CMOS.
+
+Design
+------
+
+.. code-block:: text
+
+   reader 404 + 408 MHz, 50 ohm
+        |
+      link --> coil (33.5 nH, Q 18.5) --+--> rectifier --vdc--> band-pass --> amplifier --sq--+
+                                        |                  |                                  |
+                                        +-- backscatter    +--> load (100 kohm, 1 pF)         |
+                                            switch <--bs_drive--+                             |
+                                                                |                             v
+                         ibias --> bias --vbn, vbp--> ring <--pulse-- pulse generator <-------+
+                                                        |
+                                                       osc --> divider --> clk_out
+                                                                   |
+                                                                   +--> bs_drive (when bs_en)
+
+The blocks are hand-written SPICE subcircuits in cells/, each device sized with a short reason
+beside it.
+
+Rectifier
+   Four cross-coupled differential-drive stages of low-threshold devices, resonated with the coil
+   by a MIM capacitor. At 150 uW of total reader power it gives vdc of about 1.0 V at tt with a
+   4 MHz ripple of 212 mV.
+Band-pass
+   A passive RC low-pass at 15 MHz and high-pass at 2.5 MHz pass the 4 MHz ripple and reject the
+   carriers and the slow vdc drift.
+Amplifier
+   A self-biased inverter with a 360 kohm feedback resistor, a squaring replica and two output
+   inverters. It squares 6 mV at its input into rail-to-rail edges under 2 ns.
+Bias
+   An NMOS and a PMOS reference of the ring's unit current source (1 uA from ibias).
+Pulse generator
+   Three delay cells built as ring stages scaled to three unit currents, and a NAND. Each rising
+   edge of the squared tone gives one pulse about one stage delay T0 wide (0.92 to 1.04 T0 over
+   corners and crossings), so the pulse width tracks the ring over process and temperature.
+Ring
+   Three current-starved stages with 1 uA sources, a MIM capacitor each and a two-diode clamp, so
+   the swing that sets the delay is two gate-source voltages and not vdd. A detector and an
+   inverter square each stage's ramp. An NMOS with a 110 kohm source resistor R_S injects each
+   pulse into stage 2 (about 10 uA).
+Divider
+   A six-NAND edge-triggered flip-flop divides osc by two into clk_out, and an AND gate with a
+   driver gives bs_drive while bs_en is high.
+
+The bias, pulse generator, ring and divider are drawn (layout/core.py, kit device generators
+through Magic) and every figure of the core comes from the netlist extracted from their layout.
+The rectifier, backscatter switch, band-pass and amplifier are schematics with estimated wire
+loads.
+
+Changes from the 65 nm design
+-----------------------------
+
+The 65 nm design ran its clock generator from the rectified vdc of 1 V to 1.6 V, injected through
+a 50 kohm R_S with a 65 ns pulse, and drew 6.8 uW. On SKY130 three things changed.
+
+* The thresholds are higher (about 0.5 V for the nominal 1.8 V devices), so a current-starved
+  stage and the amplifier have little headroom at 1 V. The core runs from a 1.8 V supply (vdd,
+  1.62 V to 1.98 V), and the rectifier and the amplifier's PMOS use the kit's low-threshold
+  devices.
+* With a full 1.8 V swing the ring's frequency would follow vdd. Each stage is clamped to two
+  gate-source voltages, which rise where the MIM capacitor falls, so f0 stays within
+  3.11 to 4.53 MHz over every corner and crossing.
+* A pulse generator whose delay cells copy the ring's stage keeps the pulse near T0 at every
+  corner, which the lock range depends on.
+
+The cost is power and margin. The core draws 31.2 uW at tt against 6.8 uW, and the lock window of
+about 0.72 to 1.57 f0 must hold 3.6 to 4.4 MHz at both ends of the f0 spread, which leaves 9 % at
+the low edge at the worst crossing (3.28 MHz against 3.6 MHz, lockrange at ff_hot_low_lv).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 25 52
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - rf_p, rf_n
+     - in
+     - up to about 1 V peak, differential
+     - Coil terminals (33.5 nH, Q 18.5)
+   * - vdc
+     - out
+     - about 1.0 V at tt
+     - Rectified supply. Keep its load within 100 kohm and 1 pF, because the 4 MHz ripple that
+       the clock locks to exists only while vdc recharges on every IM2 cycle. A regulator's
+       storage capacitor must sit behind an isolating element.
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+     - Core supply
+   * - ibias
+     - in
+     - 1 uA into the pin
+     - Reference current
+   * - bs_en
+     - in
+     - CMOS
+     - Lets clk_out drive the backscatter switch
+   * - clk_out
+     - out
+     - CMOS, 2 MHz, up to 100 fF
+     - Tag clock
+
+The clock divider logic, incilock_clkdiv (rtl/incilock_clkdiv.sv), has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 68
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - clk
+     - in
+     - 1
+     - clk_out of the analog core, 2 MHz
+   * - rst_n
+     - in
+     - 1
+     - Active low. It is asserted asynchronously and released through a two-flop synchroniser.
+   * - sel
+     - in
+     - 3
+     - Codes 0 to 7 give N = 2, 4, 8, 16, 32, 64, 96, 128 (96 gives the 20.83 kHz sample
+       clock). sel is taken where clk_div rises, so a new ratio starts with a whole period and
+       no short pulse appears. sel must be synchronous to clk.
+   * - clk_div
+     - out
+     - 1
+     - clk divided by N with a 50 % duty cycle. It is low in reset and first rises on the third
+       rising edge of clk after rst_n is released.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Reader
+     - Two tones, 404 MHz and 408 MHz, 150 uW in total available from 50 ohm, equal or up to
+       6 dB apart
+   * - Core supply vdd
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -20 C to 80 C
+   * - Process
+     - tt, ss and ff, with the resistors and MIM capacitors at their own extremes
+   * - ibias
+     - 1 uA
+   * - clk_out load
+     - up to 100 fF
+
+Lock means 16 rising edges of clk_out from 8 us to 16 us after the supply ramp, with no cycle
+slip against the reader's tone difference. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), with
+five crossings outside them (signoff/crossings.toml).
+
+Results
+-------
+
+Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit 3d60a1a, unless
+the Run column names a make target. The Kind column says whether it comes from the model, the
+schematic or the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+     - Run
+     - Kind
+   * - Lock with equal tones, tones 6 dB apart, switch running (slips from 8 to 16 us)
+     - 0
+     - every corner
+     - 0
+     - chain_equal, chain_unequal, chain_backscatter
+     - extracted core, schematic front end
+   * - Power of amplifier, pulse generator, ring, divider and ibias
+     - 31.2 uW
+     - tt
+     - at most 40 uW
+     - chain_equal
+     - extracted core, schematic amplifier
+   * - Lock range, square-wave drive
+     - 2.76 to 5.67 MHz
+     - ss_cold, ff_hot
+     - 3.6 to 4.4 MHz
+     - lockrange
+     - extracted
+   * - Lock range, 5 mismatch samples at ss_cold and at ff_hot
+     - 2.88 to 5.69 MHz
+     - ss_cold, ff_hot
+     - 3.6 to 4.4 MHz
+     - lockrange
+     - extracted
+   * - Lock range at the five crossings
+     - 2.24 to 3.28 and 4.87 to 7.11 MHz
+     - ss_cold_high_hv, ff_hot_low_lv
+     - 3.6 to 4.4 MHz
+     - make crossing-lockrange
+     - extracted
+   * - Model's edges against the transistor edges, share of the width
+     - 1.0 % and 3.6 %
+     - tt
+     - at most 10 %
+     - model
+     - model against extracted
+   * - Model's window
+     - 2.67 to 5.75 MHz
+     - tt
+     - 3.6 to 4.4 MHz
+     - model
+     - model
+   * - Lock time at 4 MHz, from half a cycle off
+     - 1.25 us
+     - tt
+     - none
+     - model
+     - model
+   * - Period jitter of the free-running ring
+     - 240 ps
+     - tt
+     - none
+     - model
+     - model estimate from .noise
+   * - clk_out phase noise at 10 kHz, locked
+     - -105.0 dBc/Hz
+     - tt
+     - stretch, at most -90 dBc/Hz
+     - model
+     - model estimate from .noise
+   * - Free-running ring frequency
+     - 3.73 MHz
+     - tt
+     - 3.6 to 3.9 MHz
+     - ring_free
+     - extracted
+   * - Free-running ring frequency over corners and crossings
+     - 3.11 to 4.53 MHz
+     - ss_cold_high_hv, ff_hot_low_lv
+     - 2.8 to 5.0 MHz
+     - ring_free
+     - extracted
+   * - Pulse width over stage delay T0, corners and crossings
+     - 0.92 to 1.04
+     - ff_hot_lv, ss_cold
+     - 0.8 to 1.25
+     - pulse_width
+     - extracted
+   * - Bias reference leg current
+     - 0.979 uA
+     - ss_cold
+     - 0.9 to 1.1 uA
+     - bias_mirror
+     - extracted
+   * - osc edges per clk_out edge and per switch-drive edge
+     - 2
+     - every corner
+     - 2
+     - divider_ratio
+     - extracted
+   * - DRC errors (KLayout deck and Magic), LVS
+     - 0, match
+     - four drawn cells
+     - 0, match
+     - signoff/core.toml
+     - layout
+   * - Amplifier bias loop phase margin
+     - 69.7 deg
+     - ff_hot
+     - at least 60 deg
+     - amp_loop
+     - schematic
+   * - Amplifier settling from the supply ramp
+     - 1.33 us
+     - ff_hot
+     - at most 4 us
+     - amp_startup
+     - schematic
+   * - Amplifier edges from 6 mV at its input
+     - 16 of 16, rise 1.79 ns
+     - ss_cold
+     - 16, at most 2 ns
+     - amp_floor
+     - schematic, extracted load
+   * - Amplifier supply current
+     - 4.22 uA
+     - tt
+     - at most 6 uA
+     - amp_floor
+     - schematic
+   * - Band-pass output in switched backscatter cycles
+     - 8.5 mV
+     - ss_cold
+     - at least 6 mV
+     - rect_ripple
+     - schematic
+   * - 4 MHz ripple on vdc, switch open
+     - 212 mV (45 % of vdc)
+     - tt
+     - at least 200 mV and 40 %
+     - rect_ripple
+     - schematic
+   * - vdc time constant with 100 kohm and 1 pF
+     - 0.21 us
+     - ss_cold
+     - at most 0.45 us
+     - rect_ripple
+     - schematic
+   * - Backscatter depth, switch held
+     - 3.11 dB
+     - ff_hot
+     - at least 3.0 dB
+     - backscatter_depth
+     - schematic
+   * - Lowest total reader power that locks
+     - 106 uW
+     - ss_cold
+     - 150 uW given
+     - make min-power
+     - extracted core, schematic front end
+   * - Divider logic: bench failures, unknowns after reset
+     - 0, 0
+     - Icarus
+     - 0
+     - clkdiv_sim
+     - RTL
+   * - Divider logic: worst setup and hold slack
+     - 396.3 ns, 0.11 ns
+     - slow and fast corners
+     - at least 0
+     - clkdiv_flow
+     - routed layout
+   * - Divider logic: violations after detailed routing
+     - 0
+     - sky130hd
+     - 0
+     - clkdiv_flow
+     - routed layout
+
+The injection model
+-------------------
+
+incilock/model.py is a phase-domain map of the ring. One pulse that arrives at phase phi of the
+ring's cycle shifts the ring by Delta(phi) cycles. With pulses every T_inj = 1/f_inj, the phase of
+the next arrival is
+
+.. math::
+
+   \phi_{n+1} = \phi_n + \Delta(\phi_n) + f_0 / f_{inj} - 1 .
+
+Whole cycles stay in Delta, so only a 1:1 lock counts. The model iterates this map from eight
+start phases over the lock definition's window, 8 us of settling and 8 us judged, and calls a
+frequency locked when no start slips a cycle. Walking out from f0 in steps of 1 % of f0 and
+bisecting to 1 kHz gives the edges.
+
+The model bench (``model``, incilock/model_bench.py) measures the inputs on the extracted core at
+tt. It drives the core as the lock-range bench does, with the amplifier's swing, edges and output
+resistance, and sends one pulse at 16 arrival phases after a reference osc edge. The shift is read
+from the 4th and 6th osc edges after that reference, counted from before the pulse, and a phase
+whose two readings differ by more than 0.01 cycle is left out. The jump is then bisected to 1 ns,
+which refines the minimum just before it and the maximum just after it.
+
+.. image:: phase_response.png
+   :alt: Shift against arrival phase on the extracted core at tt, with the model's map
+
+The pulse resets stage 2 at any arrival phase, so the shift falls with a slope near -1 across most
+of the cycle and jumps by one cycle where stage 3 trips. Right after the jump the fall is steeper
+than -2, where no fixed point is stable. The ring then alternates between two arrival phases with
+no slip, which both the model and the edge counter count as lock.
+
+The same bench then searches the transistor edges on the same core from the model's edges, in
+40 kHz steps bisected to 10 kHz, and holds each edge to a lock from both start phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Figure at tt (model bench, CI run of commit 3d60a1a)
+     - Value
+     - Kind and run
+   * - Free-running ring f0, stage delay T0
+     - 3.722 MHz, 44.8 ns
+     - extracted core, model bench
+   * - Model's lock-range edges
+     - 2.667 to 5.746 MHz
+     - model, from the extracted core's phase response
+   * - Transistor edges searched from them
+     - 2.700 to 5.860 MHz
+     - extracted core, model bench
+   * - Distance of the model's edges, share of the transistor width
+     - 1.0 % and 3.6 %
+     - model against extracted core (limit 10 %)
+   * - Lock time at 4 MHz from half a cycle off the locked phase
+     - 1.25 us
+     - model
+   * - Period jitter of the free-running ring
+     - 240 ps
+     - model estimate from .noise
+   * - clk_out phase noise at 10 kHz, locked
+     - -105.0 dBc/Hz
+     - model estimate from .noise (stretch row -90 dBc/Hz)
+
+The lock-range search of the ``lockrange`` bench covers the interior of the window, so the model
+bench only bisects the two edges.
+
+Noise estimate
+~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise
+is an estimate. The bench runs .noise (Sparse, not KLU) on the bias cell with replicas of every
+device that its vbp and vbn lines drive. The six current sources of the ring's three stages are
+held at the centre of the stage node's swing (0.73 V at tt), and the output is the sum of their
+drain currents. The estimate rests on these assumptions.
+
+* Each of the six ramps of a ring period lasts C dV / I, so a current error i changes the period
+  by -i / (6 I) of itself, and S_y(f) = S_i,sum(f) / (6 I)^2. This holds for offsets well below
+  f0.
+* The bias lines' own noise moves all sources together and is included. The detector, the
+  switches, the pulse generator and the reader's tone are taken as noiseless.
+* Locked, the map filters the ring's phase increments by
+  abs(1 - z^-1)^2 / abs(1 - lambda z^-1)^2 with z = exp(j 2 pi f / f_inj), where lambda is one
+  plus the slope of Delta at the locked phase. clk_out is 6 dB below the ring.
+* The period jitter is sqrt(S_y T / 2) with S_y read at 1 MHz, where the spectrum is close to
+  white.
+
+.. image:: phase_noise.png
+   :alt: Estimated phase noise of clk_out, free-running and locked
+
+Clock divider logic
+-------------------
+
+incilock_clkdiv holds a two-flop reset synchroniser, the ratio in force, a 6-bit down-counter of
+half periods and the output flop. Its bench (``clkdiv_sim``, benches/clkdiv_tb.sv in Icarus)
+checks every ratio, every change from one ratio to another, changes on both sides of the terminal
+count and 300 changes at fixed-seed random times against a reference model, and checks each high
+and low time against the ratio in force. A reset test asserts rst_n at odd times and counts any
+unknown output. flow/run.py takes the logic through the kit's stock OpenROAD flow on sky130hd at
+the 2 MHz clock, with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and a
+5 % derate, and times each corner alone after routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Bench failures, unknown outputs after reset
+     - 0, 0
+     - clkdiv_sim (Icarus)
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 396.3 ns
+     - clkdiv_flow (routed, OpenSTA)
+   * - Worst hold slack
+     - 0.11 ns (fast corner)
+     - clkdiv_flow
+   * - Violations after detailed routing
+     - 0
+     - clkdiv_flow
+   * - Cells and area
+     - 57 logic cells and 15 taps, 700.7 um2 on a 46 um by 46 um die
+     - clkdiv_flow
+
+The setup slack is set by the input and output budgets of the constraints (20 % of the period on
+each port), not by the logic, whose register-to-register paths have about 498 ns of slack. The
+routed design has one parasitic extraction at nominal RC.
+
+Known limits
+------------
+
+* vdc sags at the MIM corners. vdc is about 1.0 V at tt but 0.17 V at ss_cold and 0.32 V at
+  ff_hot (rect_ripple, schematic), because the MIM corner detunes the coil's tank by about 6 %
+  while the link keeps its tt match. The clock still locks at every corner, but the harvested
+  supply would not serve the tag there. At the crossing ss_cold_high vdc is 0.05 V, the
+  band-pass output in switched backscatter cycles is 2.5 mV against the amplifier's 6 mV floor,
+  and chain_backscatter gives 33 pulses where 32 are expected.
+* At ff, 80 C and 1.62 V the backscatter switch changes the input power by 2.64 to 2.74 dB against
+  3 dB (``make crossings``). A stronger switch would cut the band-pass output at ss_cold under the
+  amplifier's floor.
+* The lowest total reader power that still locks chain_equal (``make min-power``, extracted core,
+  schematic front end, both tones equal, bisected to 0.375 dB) is:
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 20 30 30 20
+
+     * - Corner
+       - Lowest power that locks
+       - Highest power that fails
+       - Margin below 150 uW
+     * - tt
+       - 37.7 uW (-14.2 dBm)
+       - 34.6 uW
+       - 6.0 dB
+     * - ss_cold
+       - 106.2 uW (-9.7 dBm)
+       - 97.4 uW
+       - 1.5 dB
+     * - ff_hot
+       - 0.84 uW (-30.7 dBm)
+       - 0.77 uW
+       - 22.5 dB
+
+  Every failing run ended with no injection pulse in the window, so the amplifier's floor, not
+  the ring, sets the limit. The transients carry no noise, so the ff_hot figure is likely
+  optimistic.
+* The ring's three unit sources are drawn in one row as dummy, 1, 2, 3, dummy, not as a true
+  common centroid, so a linear gradient cancels in f0 to first order but not stage by stage.
+* sel of the clock divider must be synchronous to clk.
+* The phase noise and jitter are estimates from .noise with the assumptions listed above, not a
+  periodic noise analysis.
+
+Plots and how to make them
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plot
+     - Made by
+   * - chain_tt.png
+     - ``make demo``: chain_equal at tt, extracted core
+   * - lockrange.png
+     - ``make plots`` after ``make check`` and ``make crossing-lockrange``
+   * - phase_response.png, phase_noise.png
+     - ``make plots`` after ``make check`` (the model bench's run at tt)
+   * - layout.png
+     - ``make layout-png``
+
+.. image:: chain_tt.png
+   :alt: clk_out and the injection pulses at tt, and each clk_out edge against the 2 MHz grid
+
+.. image:: lockrange.png
+   :alt: Lock range at every corner, mismatch sample and crossing against 3.6 to 4.4 MHz
+
+.. image:: layout.png
+   :alt: Layout of the bias, pulse generator, ring and divider
