@@ -71,10 +71,9 @@ Changes from the 65 nm design
 The 65 nm design ran its clock generator from the rectified vdc of 1 V to 1.6 V, injected through
 a 50 kohm R_S with a 65 ns pulse, and drew 6.8 uW. On SKY130 three things changed.
 
-* The thresholds are higher (about 0.5 V for the nominal 1.8 V devices), so a current-starved
-  stage and the amplifier have little headroom at 1 V. The core runs from a 1.8 V supply (vdd,
-  1.62 V to 1.98 V), and the rectifier and the amplifier's PMOS use the kit's low-threshold
-  devices.
+* The thresholds are higher than in 65 nm, so a current-starved stage and the amplifier have little
+  headroom at 1 V. The core runs from a 1.8 V supply (vdd, 1.62 V to 1.98 V), and the rectifier and
+  the amplifier's PMOS use the kit's low-threshold devices.
 * With a full 1.8 V swing the ring's frequency would follow vdd. Each stage is clamped to two
   gate-source voltages, which rise where the MIM capacitor falls, so f0 stays within
   3.11 to 4.53 MHz over every corner and crossing.
