@@ -213,13 +213,18 @@ Divider ratio counted from the expected spacing
    first two edges, as ring_free does.
 
 Coarser steps in the front-end benches
-   To cut CI's CPU time, the front-end benches were run at tt with coarser maximum steps on a copy
-   of the project (signoff sim). backscatter_depth and rect_ripple at 0.1 ns in place of 20 ps
+   To cut CI's CPU time, the front-end benches were run with coarser maximum steps on a copy of
+   the project (signoff sim at tt, ss_cold and ff_hot). backscatter_depth and rect_ripple at 0.1 ns in place of 20 ps
    gave 2.994 dB against 3.110 dB at ff_hot (under the 3 dB row), a ripple of 208.7 mV against
    212.1 mV at tt, and a switched-cycle band-pass floor of 12.1 mV against 8.5 mV at ss_cold.
    chain_equal at 0.2 ns in place of 0.1 ns locked at tt and ss_cold with 31.36 uW against
    31.19 uW. The rectifier's figures depend on the step at these sizes, so every front-end bench
    keeps its step, and CI stays over its CPU budget (signoff/pending, ci_time).
+
+Noise input without an AC value
+   The model bench's first .noise run stopped with "noise simulation(s) aborted", because the
+   input source named in the noise command had no AC value. The probe source now carries ac 1; the
+   output is the summed charging current, so the input only names the gain reference.
 
 Parameters inside .control
    .csparam does not work inside .control. It must stand in the netlist, after .tran.

@@ -240,8 +240,8 @@ row says so and on the schematic otherwise.
        the 4 MHz drive's high phase caps it near 125 ns (2.9 T0).
      - medium
      - The planted model fault weakens the injection instead. injection_resistor_long draws R_S
-       20 times too long (2400 um, about 2.2 Mohm), which closes the model's window inside
-       3.6 to 4.4 MHz while 4 MHz still locks, so the bench completes. With the patch the model
+       20 times too long (2400 um, about 2.2 Mohm), which pulls the model's high edge under
+       4.4 MHz while 4 MHz still locks, so the bench completes. With the patch the model
        bench gave a window of 3.32 to 4.00 MHz and transistor edges of 3.40 to 4.02 MHz
        (signoff sim at tt on a patched copy).
      - model_window_low and model_window_high (rows of the project's own), and the fault

@@ -71,7 +71,7 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The whole of `.ci/run` in a clean clone of commit 3d60a1a took 33 min 37 s on this machine's 8 cores and 209 min of CPU (12530 s, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU. A repeat on commit 9cebfa0, which changed only the documents and signoff/pending, took 33 min 33 s and 211 min of CPU (12644 s), also with SIGNOFF PASS for all three configurations. Both budgets are missed and listed in signoff/pending (ci_time). The same CI on commit 5bab471, held to two cores with `taskset -c 0,1`, ended with SIGNOFF PASS for all three configurations in 96 min 31 s and 189 min of CPU (11344 s), inside CI's 120 min limit but with little margin. The 14 lock-range searches (three corners, ten mismatch samples and one crossing) took 395 to 512 s of CPU each in that run, 31 to 37 transients of which 22 are the coarse runs inside 3.6 to 4.4 MHz (search_time, budget 420 s). The nine chain runs and the chain run of the planted injection fault take about 200 s of CPU each, and the model bench about 400 s, twice (once more for its planted fault).
+The whole of `.ci/run` in a clean clone of commit 3d60a1a took 33 min 37 s on this machine's 8 cores and 209 min of CPU (12530 s, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU. A repeat on commit 9cebfa0, which changed only the documents and signoff/pending, took 33 min 33 s and 211 min of CPU (12644 s), also with SIGNOFF PASS for all three configurations. Both budgets are missed and listed in signoff/pending (ci_time). The same CI on commit 5bab471, held to two cores with `taskset -c 0,1`, ended with SIGNOFF PASS for all three configurations in 96 min 31 s and 189 min of CPU (11344 s), inside CI's 120 min limit but with little margin. The 14 lock-range searches (three corners, ten mismatch samples and one crossing) took 395 to 512 s of CPU each in the 8-core run of 3d60a1a, 31 to 37 transients of which 22 are the coarse runs inside 3.6 to 4.4 MHz (search_time, budget 420 s). The nine chain runs and the chain run of the planted injection fault take about 200 s of CPU each, and the model bench about 400 s, twice (once more for its planted fault).
 
 ## Layout of the repository
 
