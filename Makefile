@@ -2,6 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/incilock.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+# Cores that this process may use, which CI may hold to two
+CORES := $(shell nproc)
 BENCH ?= chain_equal
 CORNER ?= tt
 
@@ -24,18 +28,23 @@ check: test signoff
 test: requirements
 	$(PYTHON) -m pytest -v tests
 
-# Run the configurations side by side, so that their long searches overlap, and print each log
-# as its run ends
+# Run the main configuration on every core, and the smaller ones one after another beside it on one
+# more worker, so that at most one simulation more runs than there are cores: four configurations at
+# a worker a core each raised a lock-range search's CPU time by about a third. Each log is printed
+# once its run ends.
 signoff: layout
-	@mkdir -p build/logs; pids=""; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	( for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j 1 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & side=$$!; \
+	signoff run $(MAIN_CONFIG) -j $(CORES) > build/logs/$$(basename $(MAIN_CONFIG) .toml).log 2>&1; \
+	echo $$? > build/logs/$$(basename $(MAIN_CONFIG) .toml).status; \
+	wait $$side; status=0; \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; set -- $$pids; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  wait $$1 || status=1; shift; \
 	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # One bench at one corner, for example make sim BENCH=ring_free CORNER=ss_cold

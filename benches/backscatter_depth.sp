@@ -25,11 +25,16 @@ rdrive drive gate 2k
 
 .save v(rf_p) v(rf_n) i(vammeter_p) i(vammeter_n)
 
+* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
+.option klu
+
 .control
 set num_threads=1
 
 * gate held low
-tran 0.1n 16u 8u 20p
+* Average over 16 IM2 cycles from 4 us; against 32 cycles from 8 us depth_db moved by 0.001 dB at tt,
+* 0.01 dB at ff_hot (3.100 against 3.110) and 0.07 dB at ss_cold (5.779 against 5.711).
+tran 0.1n 8u 4u 20p
 linearize v(rf_p) v(rf_n) i(vammeter_p) i(vammeter_n)
 let p_off = mean(v(rf_p)*i(vammeter_p) + v(rf_n)*i(vammeter_n))
 let p_off_uw = 1e6*p_off
@@ -37,7 +42,7 @@ set power_off = "$&p_off_uw"
 
 * gate held high
 alter vdrive dc = $&vdd
-tran 0.1n 16u 8u 20p
+tran 0.1n 8u 4u 20p
 linearize v(rf_p) v(rf_n) i(vammeter_p) i(vammeter_n)
 let p_on = mean(v(rf_p)*i(vammeter_p) + v(rf_n)*i(vammeter_n))
 let p_on_uw = 1e6*p_on

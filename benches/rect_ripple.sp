@@ -25,12 +25,15 @@ iprobe 0 vdc dc 0 ac 1
 
 .save v(vdc) v(bp)
 
+* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
+.option klu
+
 .control
 set num_threads=1
 * switch held off
-* Measure 16 cycles from 6 us, because vdc settles with 0.2 us and 32 cycles from 8 us gave the
-* same figures to four digits at every corner.
-tran 0.1n 10u 6u 20p
+* Measure 16 cycles from 3 us, because vdc settles with 0.2 us; against 16 cycles from 6 us the
+* figures moved by at most 0.5 % at tt, ss_cold and ff_hot (bp_min_mv_bs 8.499 against 8.537 mV at ss_cold).
+tran 0.1n 7u 3u 20p
 linearize v(vdc) v(bp)
 let period = 250n
 let cycles = 16
@@ -76,7 +79,7 @@ alter iprobe dc = 0
 
 * switch driven on alternate cycles
 alter @vdrive[pulse] = [ 0 $&vdd 124n 2n 2n 248n 500n ]
-tran 0.1n 10u 6u 20p
+tran 0.1n 7u 3u 20p
 linearize v(vdc) v(bp)
 let period = 250n
 let cycles = 16

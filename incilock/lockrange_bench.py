@@ -16,8 +16,13 @@ from incilock.slips import judge_partial, judge_record
 AMP_INPUT_PEAK = 0.05
 AMP_INPUT_LEVEL = 1.5
 TEST_CURRENT = 2e-6
-AMP_STOP = 5e-6
-AMP_WINDOW = (2.5e-6, 5e-6)
+# One run: unloaded from 2.5 to 4.5 us for the levels and edges, then the test current sunk and
+# sourced for 1 us each, read over their last three cycles. Three runs of 5 us, read from 2.5 us,
+# cost twice the CPU.
+AMP_WINDOW = (2.5e-6, 4.5e-6)
+SINK_WINDOW = (4.75e-6, 5.5e-6)
+SOURCE_WINDOW = (5.75e-6, 6.5e-6)
+AMP_STOP = 6.5e-6
 STOP = 16.2e-6
 STEP = 1e-9
 TITLE = "lockrange core drive"
@@ -42,6 +47,8 @@ def core_bench(env):
     """The core from the supply ramp, its bias, and its loads, driven at node sq."""
     return f"""
 {assembly("incilock_core")}
+* KLU gives the same waveforms as Sparse, in less CPU
+.option klu
 vvdd vdd 0 pwl(0 0 1u {env["vdd"]})
 iibias vdd ibias pwl(0 0 1u 1u)
 xcore sq ibias bs_en clk_out bs_drive vdd 0 incilock_core
@@ -56,7 +63,8 @@ def amplifier_deck(env, folder):
 vtone tone 0 sin({AMP_INPUT_LEVEL} {AMP_INPUT_PEAK} 4e6 0 0 0)
 xbandpass tone bp 0 incilock_bandpass
 xamp bp sq vdd 0 incilock_amp
-iload sq 0 dc 0
+iload sq 0 pwl(0 0 {AMP_WINDOW[1]:g} 0 {AMP_WINDOW[1] + 1e-9:g} {TEST_CURRENT:g} {SINK_WINDOW[1]:g} {TEST_CURRENT:g}
++ {SINK_WINDOW[1] + 1e-9:g} {-TEST_CURRENT:g} {AMP_STOP:g} {-TEST_CURRENT:g})
 .save v(sq)
 .tran 0.5n {AMP_STOP} 0 0.5n
 """
@@ -102,15 +110,17 @@ def measure_amplifier(env, folder):
     """The amplifier's output levels, edges and output resistance at this corner."""
     session = Session(open(folder / "amplifier.log", "w"))
     session.load(amplifier_deck(env, folder))
-    figures = {}
-    for current in (0.0, TEST_CURRENT, -TEST_CURRENT):
-        session.command(f"alter iload dc = {current}")
-        session.command("run")
-        figures[current] = levels(session.vector("time"), session.vector("v(sq)"))
-        session.command("destroy all")
-    high, low, rise, fall = figures[0.0]
-    drop = high - figures[TEST_CURRENT][0]
-    lift = figures[-TEST_CURRENT][1] - low
+    session.command("run")
+    time, value = session.vector("time"), session.vector("v(sq)")
+    check_coverage(time, (AMP_WINDOW[0], AMP_STOP))
+    high, low, rise, fall = levels(time, value)
+
+    def level(window, share):
+        inside = (time >= window[0]) & (time <= window[1])
+        return float(np.percentile(value[inside], share))
+
+    drop = high - level(SINK_WINDOW, 98)
+    lift = level(SOURCE_WINDOW, 2) - low
     resistance = max((drop + lift) / 2 / TEST_CURRENT, 1.0)
     print(f"amplifier: high {high:.3f} V, low {low:.3f} V, rise {rise * 1e9:.2f} ns, fall {fall * 1e9:.2f} ns, "
           f"output resistance {resistance / 1e3:.2f} kohm", flush=True)

@@ -60,6 +60,8 @@ def response_deck(env, folder, drive, stop):
 vdrive drive 0 pulse({drive["low"]} {drive["low"]} 0 {drive["ramp"]} {drive["ramp"]} 1n 1)
 rsource drive sq {drive["resistance"]}
 .save v(osc) v(xring.n2)
+* KLU gives the same waveforms as Sparse, in less CPU
+.option klu
 .tran {STEP:g} {stop:g} 0 {STEP:g}
 """
     return write_deck(folder / "response.sp", "model phase response", env["header"], env["netlist"], body)
