@@ -1,6 +1,10 @@
 # incilock
 
-PYTHON ?= python3
+# Python that builds the project's own environment, and the environment's interpreter
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/incilock.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
@@ -9,18 +13,25 @@ CORES := $(shell nproc)
 BENCH ?= chain_equal
 CORNER ?= tt
 
-.PHONY: all requirements demo check test signoff sim crossings crossing-lockrange tables plots layout layout-png clean logic-sim flow min-power
+.PHONY: all requirements demo check test signoff sim crossings crossing-lockrange crossing-mismatch lockmap tables plots layout layout-png clean logic-sim flow min-power
 
 all: check
 
-# Install the Python packages that the scripts import
-requirements:
+# Install the Python packages that the scripts import into build/venv, because a Debian Python
+# refuses packages installed beside its own
+requirements: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 # Run the chain at typical and plot clk_out against the tone difference
 demo: requirements layout
 	signoff sim signoff/incilock.toml chain_equal --corner tt
-	$(PYTHON) -m incilock.plots chain build/signoff/incilock.sim.chain_equal/spec/chain_equal/tt --out doc/chain_tt.png
+	$(PYTHON) -m incilock.plots chain build/signoff/incilock.sim.chain_equal/spec/chain_equal/tt --out build/chain_tt.png
+	@echo "demo: clk_out against the 2 MHz grid is in build/chain_tt.png"
 
 # Install, test, then sign off every configuration
 check: test signoff
@@ -59,6 +70,14 @@ crossings: layout
 crossing-lockrange: layout
 	$(PYTHON) -m incilock.crossings --benches lockrange --jobs 5 --folder build/crossings
 
+# Lock-range searches with five mismatch samples at ff_hot_low_lv, the crossing with the least margin
+crossing-mismatch: layout
+	signoff sim signoff/crossings.toml lockrange --corner ff_hot_low_lv --samples 5 -j $(CORES) --out build/crossing_mismatch
+
+# Lock map of the extracted core in 2 % steps at tt, ss_cold and ff_hot, outside CI, into build/lockmap
+lockmap: layout
+	$(PYTHON) -m incilock.lockmap --folder build/lockmap
+
 # Core leaf cells, drawn into build/gds
 layout: requirements
 	$(PYTHON) layout/core.py
@@ -68,23 +87,24 @@ layout-png: layout
 	$(PYTHON) layout/plot.py doc/layout.png
 
 # Sizing tables
-tables:
+tables: requirements
 	$(PYTHON) -m incilock.gmid
 	$(PYTHON) -m incilock.delay
 
 # Datasheet plots from the runs of the last make check, and of make crossing-lockrange if it has run
-plots:
+plots: requirements
+	$(PYTHON) -m incilock.plots chain build/signoff/incilock/spec/chain_equal/tt --out doc/chain_tt.png
 	$(PYTHON) -m incilock.plots lockrange build/signoff/incilock/spec/values.csv build/signoff/crossings/spec/values.csv \
 	  $(if $(wildcard build/crossings/lockrange.csv),--extra build/crossings/lockrange.csv) --out doc/lockrange.png
 	$(PYTHON) -m incilock.plots response build/signoff/incilock/spec/model/tt --out doc/phase_response.png
 	$(PYTHON) -m incilock.plots noise build/signoff/incilock/spec/model/tt --out doc/phase_noise.png
 
 # Clock divider bench in Icarus
-logic-sim:
+logic-sim: requirements
 	$(PYTHON) -m incilock.clkdiv_sim --folder build/logic
 
 # Clock divider through OpenROAD-flow-scripts, timed at the slow and fast corners
-flow:
+flow: requirements
 	$(PYTHON) flow/run.py --folder build/flow
 
 # Lowest reader power at which chain_equal still locks, at each corner, into build/min_power

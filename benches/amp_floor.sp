@@ -22,8 +22,6 @@ xpg out pulse vbn vbp vdd_core 0 incilock_pulsegen
 .csparam vdc_level={vdc_level}
 .csparam vsupply={vdd}
 
-* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
-.option klu
 
 .control
 set num_threads=1

@@ -25,8 +25,6 @@ rdrive drive gate 2k
 
 .save v(rf_p) v(rf_n) i(vammeter_p) i(vammeter_n)
 
-* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
-.option klu
 
 .control
 set num_threads=1

@@ -20,8 +20,6 @@ xref 0 osc vbn vbp vdd 0 incilock_ring
 cref osc 0 2f
 
 .save v(pulse) v(osc)
-* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
-.option klu
 .tran 0.5n 12u
 .csparam vmid={vdd/2}
 

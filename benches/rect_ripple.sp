@@ -25,8 +25,6 @@ iprobe 0 vdc dc 0 ac 1
 
 .save v(vdc) v(bp)
 
-* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
-.option klu
 
 .control
 set num_threads=1
@@ -45,6 +43,7 @@ let t = time[0,n-1]
 let x = v(vdc)[0,n-1]
 let y = v(bp)[0,n-1]
 let vdc_v = mean(x)
+let load_uw = 1e6*mean(x*x)/100k
 let ripple_mv = 1e3*2*sqrt(mean(x*cos(w*t))^2 + mean(x*sin(w*t))^2)
 let bp_mv = 1e3*2*sqrt(mean(y*cos(w*t))^2 + mean(y*sin(w*t))^2)
 let pp = 0
@@ -63,6 +62,7 @@ end
 let ripple_pp_pct = 100*pp/vdc_v
 let rise_min_mv = 1e3*rise
 echo "vdc_v = $&vdc_v"
+echo "load_uw = $&load_uw"
 echo "ripple_mv = $&ripple_mv"
 echo "ripple_pp_pct = $&ripple_pp_pct"
 echo "bp_mv = $&bp_mv"

@@ -21,8 +21,6 @@ cclk clk_out 0 100f
 cbs bs_drive 0 200f
 
 .save v(osc) i(vbias) i(vpg) i(vring) i(vdiv)
-* KLU gives the same waveforms as Sparse here (chain_equal at tt: clk_out edges and power alike) in 9 % less CPU
-.option klu
 .tran 1n 16u
 .csparam vmid={vdd/2}
 

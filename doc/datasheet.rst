@@ -183,7 +183,7 @@ five crossings outside them (signoff/crossings.toml).
 Results
 -------
 
-Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit 3d60a1a, unless
+Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit 87fd501, unless
 the Run column names a make target. The Kind column says whether it comes from the model, the
 schematic or the extracted layout.
 
@@ -228,13 +228,13 @@ schematic or the extracted layout.
      - make crossing-lockrange
      - extracted
    * - Model's edges against the transistor edges, share of the width
-     - 1.0 % and 3.6 %
+     - 1.3 % and 3.9 %
      - tt
      - at most 10 %
      - model
      - model against extracted
    * - Model's window
-     - 2.67 to 5.75 MHz
+     - 2.67 to 5.73 MHz
      - tt
      - 3.6 to 4.4 MHz
      - model
@@ -252,7 +252,7 @@ schematic or the extracted layout.
      - model
      - model estimate from .noise
    * - clk_out phase noise at 10 kHz, locked
-     - -105.0 dBc/Hz
+     - -104.4 dBc/Hz
      - tt
      - stretch, at most -90 dBc/Hz
      - model
@@ -336,7 +336,7 @@ schematic or the extracted layout.
      - rect_ripple
      - schematic
    * - Backscatter depth, switch held
-     - 3.11 dB
+     - 3.10 dB
      - ff_hot
      - at least 3.0 dB
      - backscatter_depth
@@ -404,20 +404,20 @@ The same bench then searches the transistor edges on the same core from the mode
    :header-rows: 1
    :widths: 44 18 38
 
-   * - Figure at tt (model bench, CI run of commit 3d60a1a)
+   * - Figure at tt (model bench, CI run of commit 87fd501)
      - Value
      - Kind and run
    * - Free-running ring f0, stage delay T0
      - 3.722 MHz, 44.8 ns
      - extracted core, model bench
    * - Model's lock-range edges
-     - 2.667 to 5.746 MHz
+     - 2.670 to 5.727 MHz
      - model, from the extracted core's phase response
    * - Transistor edges searched from them
-     - 2.700 to 5.860 MHz
+     - 2.710 to 5.850 MHz
      - extracted core, model bench
    * - Distance of the model's edges, share of the transistor width
-     - 1.0 % and 3.6 %
+     - 1.3 % and 3.9 %
      - model against extracted core (limit 10 %)
    * - Lock time at 4 MHz from half a cycle off the locked phase
      - 1.25 us
@@ -426,7 +426,7 @@ The same bench then searches the transistor edges on the same core from the mode
      - 240 ps
      - model estimate from .noise
    * - clk_out phase noise at 10 kHz, locked
-     - -105.0 dBc/Hz
+     - -104.4 dBc/Hz
      - model estimate from .noise (stretch row -90 dBc/Hz)
 
 The lock-range search of the ``lockrange`` bench covers the interior of the window, so the model

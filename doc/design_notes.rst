@@ -205,7 +205,8 @@ Search beyond the specification's edges
    save runs. A hole between the specification's edge and the edge found is therefore not seen,
    so low_mhz and high_mhz are the edges of the lock region next to the prediction. The binding
    rows only need 3.6 to 4.4 MHz, which is stepped at 40 kHz, but the stretch rows at 3.2 and
-   4.8 MHz are read from the bracketed edges and would miss such a hole.
+   4.8 MHz are read from the bracketed edges and would miss such a hole. At the nominal corners
+   the search now steps the stretch spans too (Lock map of the extracted core).
 
 Divider ratio counted from the expected spacing
    divider_ratio first counted clk_out periods as the span over the expected 500 ns, so a divider
@@ -326,3 +327,113 @@ Lock-range search over its CPU budget
    slips unchanged, but moved core_uw from 31.188 to 31.691 uW and let the divider start in its
    other state, which moved clk_out by one injection period. The chain benches keep the default
    options.
+
+CI within its budget
+   The clean-clone CI of commit 3d60a1a took 209 CPU minutes and 33 min 37 s on 8 cores, and the
+   same on two cores (commit 5bab471) 189 CPU minutes, against 150. Run alone at tt on this
+   machine, a lock-range search took 305 s of CPU (22 coarse runs of about 7.5 s and 8 runs at
+   1 ns of about 18 s), while the same searches in CI had taken 395 to 512 s: make check ran the
+   three configurations side by side, each with a worker a core, so up to three times as many
+   simulations as cores shared the machine. Four changes, in commit 87fd501:
+
+   - make check runs signoff/incilock.toml with a worker a core and the other configurations one
+     after another beside it with one worker (signoff run -j).
+   - Every transient deck uses KLU. In chain_equal at tt KLU gave the same clk_out edges (to the
+     picosecond) and the same core power as Sparse, in 157 s of CPU against 172 s. .noise stays on
+     Sparse.
+   - backscatter_depth averages 16 IM2 cycles from 4 us instead of 32 from 8 us (depth 3.100
+     against 3.110 dB at ff_hot, 5.779 against 5.711 dB at ss_cold), and rect_ripple reads 16
+     cycles from 3 us instead of from 6 us (every figure within 0.5 %).
+   - The lock-range and model benches set their drive from one 6.5 us amplifier run, unloaded and
+     then with 2 uA sunk and sourced, in place of three 5 us runs: 3.44 against 3.40 kohm output
+     resistance and 1.178 against 1.179 ns ramp at tt, 14 s against 28 s of CPU.
+
+   Tried and left out: a 1 ns run with KLU gave the same edges as Sparse and 7 % less CPU, and
+   reltol = 1e-4, trtol = 1 or Gear integration in place of the 1 ns step cost more CPU than the
+   step itself. A coarse step of 8 or 16 ns cost more than 4 ns, because more time points are
+   rejected, and 16 ns locked in the other divider state. The same CI then took 143 CPU minutes
+   and 22 min 37 s, with every configuration ending SIGNOFF PASS; a search took 305 to 404 s.
+
+Solver options measured deck by deck
+   Each deck that carried ``.option klu`` was run at tt with KLU and with Sparse, alternately, as
+   whole ngspice processes (the signoff-written deck, CPU medians of two to four pairs, on this
+   machine with other simulations running beside it). KLU was faster only in the chain:
+
+   ==================  ==========  ==========  ==========
+   Deck                KLU (s)     Sparse (s)  KLU/Sparse
+   ==================  ==========  ==========  ==========
+   chain_equal         213.7       271.5       0.79
+   lock run, 1 ns      26.0        26.5        0.96
+   lock run, 4 ns      13.7        12.9        1.07
+   rect_ripple         188.9       158.0       1.20
+   backscatter_depth   202.3       199.6       1.02
+   amp_floor           90.1        86.9        1.04
+   pulse_width         43.0        39.4        1.00
+   ring_free           30.9        26.3        0.89
+   ==================  ==========  ==========  ==========
+
+   The lock-run figures include about 7 s of model loading. The two solvers gave the same clk_out
+   edges in chain_equal (to 0.01 ps) and the same core power, the same figures in every other deck
+   to the printed digits, and f0 of 3.7295 and 3.7275 MHz in ring_free. The ring_free pairs
+   ranged from 0.74 to 1.50, so KLU was not shown faster there. KLU now stays in the three chain
+   decks only. A looser ``reltol = 3e-3`` beside bypass in the coarse lock deck cut a run's CPU by
+   about a quarter (9.7 against 13.3 s), but its runs slipped at 3.72 MHz at tt and 3.88 MHz at
+   ss_cold, where the 1 ns runs lock, so the coarse deck keeps the default tolerances.
+
+Lock map of the extracted core
+   A lock map shows what the search can't, a hole anywhere between the edges. ``make lockmap``
+   runs the core through signoff sim at tt, ss_cold and ff_hot on a grid of 2 % steps through
+   4 MHz, from 0.65 to 1.7 times the measured f0, and extends an end that still locks. Every point
+   starts early and runs at 4 ns with bypass, and a coarse failure is rerun at 1 ns, whose result
+   counts. A hole is a point that fails between two that lock. The run below (make lockmap,
+   extracted core, schematic front end, one corner after another next to two lock-range searches)
+   found no hole at any corner, in 2903 s of CPU in all.
+
+   =======  =====  ==============  ======  ===========  ==============  =====
+   Corner   f0     Span mapped     Points  1 ns reruns  Points locked   CPU
+            MHz    MHz                                  MHz             s
+   =======  =====  ==============  ======  ===========  ==============  =====
+   tt       3.732  2.390 to 6.434  51      13           2.746 to 5.827  1041
+   ss_cold  3.860  2.487 to 6.562  50      13           2.801 to 5.944  954
+   ff_hot   3.561  2.297 to 6.063  50      12           2.639 to 5.601  909
+   =======  =====  ==============  ======  ===========  ==============  =====
+
+   The locked points lie up to 2 % inside the searched edges, as the grid places them. Four
+   coarse failures locked at 1 ns: 2.746 MHz at tt, 2.801 and 3.845 MHz at ss_cold and 2.639 MHz
+   at ff_hot. The one at 3.845 MHz lies inside the specification, where the search reruns its own
+   coarse failures the same way. The lock decks dropped ``.option klu`` between the ss_cold and
+   ff_hot maps, so ff_hot ran on Sparse and the other two on KLU.
+
+   The search now steps on from 3.6 and 4.4 MHz to the stretch rows' 3.2 and 4.8 MHz, in steps of
+   at most 2 % run coarsely first, and brackets from the prediction only beyond them. A hole there,
+   the blind spot of Search beyond the specification's edges, is therefore found. The eleven
+   stretch steps are skipped for a mismatch sample (signoff sets SIGNOFF_SEED only for a sample),
+   because no stretch row is held on samples. At tt (signoff sim, extracted core, three
+   simulations at a time) the search ran 46 runs, 33 of them coarse, in 662 s of CPU, of which the
+   stretch steps took 128 s, and gave the same edges as before, 2.707 and 5.858 MHz. At
+   ff_hot_low_lv, whose low edge of 3.282 MHz lies in a stretch span, it ran 51 runs (32 coarse)
+   in 918 s, against 35 (22) in 398 s without the stretch steps, because the stretch steps within
+   300 kHz of that edge are rerun at 1 ns. signoff/crossings.toml holds no stretch row, so its
+   search is run with ``--no-stretch`` and stops its steps at 3.6 and 4.4 MHz.
+
+Mismatch at the crossing with the least margin
+   ``make crossing-mismatch`` runs the lock-range search at ff_hot_low_lv, the crossing with the
+   least margin on the low edge, with five fixed-seed mismatch samples beside the nominal run. Its
+   run (extracted core, schematic front end, two searches at a time) gave the following edges.
+
+   ========  ======  ==============  ===============
+   Run       f0      Low edge (MHz)  High edge (MHz)
+             MHz
+   ========  ======  ==============  ===============
+   Nominal   4.533   3.282           7.109
+   Sample 1  4.643   3.360           7.239
+   Sample 2  4.708   3.427           7.441
+   Sample 3  4.550   3.293           7.164
+   Sample 4  4.610   3.346           7.272
+   Sample 5  4.478   3.250           7.134
+   ========  ======  ==============  ===============
+
+   The worst sample's low edge, 3.427 MHz, lies 173 kHz under the row's 3.6 MHz, and every
+   sample's low edge lies between 0.724 and 0.728 times its own f0. The crossing rows are held
+   without samples, so these figures gate nothing. Sample 5 ran on Sparse, after the lock decks
+   dropped ``.option klu``, and the other runs on KLU.

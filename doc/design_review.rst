@@ -6,10 +6,13 @@ fault that the review showed with a concrete failing case, the fix that the desi
 bench or test that covers it. Rows 12 to 16 come from a second reading of the plan and the
 specification, and each was checked against the circuit as built. Rows 17 to 25 come from a
 reading of the landed schematic chain, with the crossing corners run on it, and from a reading of
-the plan for the drawn core. Rows 26 and 27 come from a reading of the plan for the model. The figures in the failing cases of rows 1 to 16 are hand
-calculations on the plan, and those of rows 17 to 25 come from the schematic benches named there.
-The figures in the fixes come from the benches in the last column, on the extracted core where the
-row says so and on the schematic otherwise.
+the plan for the drawn core. Rows 26 and 27 come from a reading of the plan for the model, and rows
+28 to 34 from a reading of the landed drawn core, model and logic, checked by runs of the landed
+benches. The figures in the failing cases of rows 1 to 16 are hand calculations on the plan, those
+of rows 17 to 25 come from the schematic benches named there, and those of rows 28 to 34 from runs
+of the landed extracted core and a clean-clone CI of the landed commit. The figures in the fixes
+come from the benches in the last column, on the extracted core where the row says so and on the
+schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -183,13 +186,14 @@ row says so and on the schematic otherwise.
      - CI took 236 CPU minutes, 170 of them in 13 lock-range searches of 53 to 61 transients, so a
        2-core machine could not finish it inside 120 minutes.
      - high
-     - Partly open. The search ends a run as soon as the clock has clearly slipped, brackets each
+     - Fixed. The search ends a run as soon as the clock has clearly slipped, brackets each
        edge from the measured f0 outside 3.6 to 4.4 MHz, and keeps every gate (4 MHz locking from
        both phases, 40 kHz steps inside the specification's edges, 10 kHz resolution, the
        late-start rerun). The 22 runs inside 3.6 to 4.4 MHz run at a 4 ns step with device bypass,
-       and every run that can decide an edge at 1 ns. A search took 395 to 512 s of CPU in the
-       CI run of commit 3d60a1a, and the whole CI 209 CPU minutes, still over 150 (listed in
-       signoff/pending as search_time and ci_time).
+       and every run that can decide an edge at 1 ns. The transient decks use KLU, the rectifier
+       benches read shorter windows, one amplifier run sets each search's drive, and make check
+       runs no more simulations than cores and one. In the clean-clone CI of commit 87fd501 a
+       search took 305 to 404 s of CPU and the whole CI 143 CPU minutes and 22 min 37 s on 8 cores.
      - tests/test_lockrange.py, the CI time in the README.
    * - 22
      - The clamp was estimated to need 1.55 V at ss and -20 C, more than the source leaves at
@@ -246,3 +250,79 @@ row says so and on the schematic otherwise.
        (signoff sim at tt on a patched copy).
      - model_window_low and model_window_high (rows of the project's own), and the fault
        injection_resistor_long in the faults check of signoff/incilock.toml.
+   * - 28
+     - Mismatch was drawn only at ss_cold and ff_hot, where f0 sits mid-spread, and never at
+       ff_hot_low_lv, whose low edge (3.28 MHz) leaves the least margin. The five samples at the
+       locked corners moved the low edge up by as much as 4.3 %, which there would give
+       3.42 MHz, and twice that 3.57 MHz.
+     - medium
+     - ``make crossing-mismatch`` runs the lock-range search with five fixed-seed samples at
+       ff_hot_low_lv. @@CROSSMM@@
+     - ``make crossing-mismatch``, recorded in doc/design_notes.rst (Mismatch at the crossing
+       with the least margin), and crossing_lock_range_low.
+   * - 29
+     - The search stepped 3.6 to 4.4 MHz and then bisected next to the edge that f0 predicts, so
+       the spans from 4.4 MHz to the printed high edge (7.11 MHz at ff_hot_low_lv) and from
+       3.6 MHz to the printed low edge were never run. A hole there would go unseen, and the
+       stretch rows (3.2 to 4.8 MHz) were printed as met on spans that no run had covered.
+     - medium
+     - At a nominal corner the search now steps on from the specification's edges to the stretch
+       edges in steps of at most 2 %, coarse first with a 1 ns rerun at any failure, before it
+       brackets from the prediction. The mismatch samples, which hold no stretch row, stop at
+       3.6 and 4.4 MHz. The datasheet says that a printed edge beyond 3.2 or 4.8 MHz is the
+       edge next to the prediction. ``make lockmap`` maps the whole span in 2 % steps at tt,
+       ss_cold and ff_hot. @@LOCKMAP@@
+     - tests/test_lockrange.py (holes between 4.4 and 4.8 MHz and between 3.2 and 3.6 MHz),
+       tests/test_lockmap.py, ``make lockmap``.
+   * - 30
+     - Every lock check reads only clk_out's rising edges, which the divide-by-two takes from one
+       phase of the ring. At ss, 1.98 V, -20 C with high passives, a 4.4 MHz drive gave osc
+       periods alternating 212.6 and 242.0 ns and a clk_out duty cycle of 47 %, and the run was
+       judged locked.
+     - medium
+     - The lock-range search prints clk_out's duty cycle and the osc period alternation from its
+       own runs at 3.6 and 4.4 MHz, and a two-run bench (``duty``) prints them at the four
+       crossings where no search runs. Rows of the project's own hold the duty cycle to 45 to
+       55 % at every corner and crossing. The orbit is reproduced at ss_cold_high_hv (periods
+       213.1 and 241.4 ns, duty 53.3 %), and the lowest duty is 46.8 % at ss_cold_high.
+     - clock_duty_low and clock_duty_high in signoff/incilock.toml, the crossing duty rows in
+       signoff/crossings.toml, tests/test_duty.py.
+   * - 31
+     - The README and datasheet quoted the CI of an earlier commit, and every transient deck
+       carried ``.option klu`` with a comment that it saves 9 %, while one 1 ns lock run took
+       42.5 s with KLU and 28.6 s without on another machine.
+     - medium
+     - @@KLU@@ Every figure in the README and datasheet comes from the clean-clone CI of the
+       commit that the README names, or from a make target that the figure names.
+     - The run time and ledger in the README, doc/design_notes.rst (Solver options measured deck
+       by deck).
+   * - 32
+     - The core draws 31.2 uW at tt from its own 1.62 to 1.98 V supply, while the rectifier
+       delivers about 10 uW into its 100 kohm load at tt and far less at ss_cold, so the
+       datasheet's battery-free tag and rectified supply implied an operating point that the
+       power balance does not give.
+     - medium
+     - The datasheet gives the power balance at each corner, the core's power beside the DC
+       power that the rectifier delivers into its load, and says that the core needs its own
+       supply.
+     - chain_equal (core_uw) and rect_ripple (load_uw) at every corner, the datasheet's
+       operating conditions.
+   * - 33
+     - In a fresh clone with Debian's Python 3.13 first on the path, ``make demo`` stopped at
+       once with "externally-managed-environment", because it installed the requirements into
+       the Python that ran it, and with another Python it overwrote the committed
+       doc/chain_tt.png.
+     - medium
+     - Both README commands make the project's own environment in build/venv and install into
+       it, and the demo writes its plot to build/chain_tt.png. ``make plots`` remakes the
+       committed plots.
+     - The README's two commands, run in a fresh clone with the system Python first on the path.
+   * - 34
+     - The locked rows alone (13 searches and 10 chain runs) cost about 160 to 212 CPU minutes on
+       the slower machine after every saving then named, and the rows planned next would add 50
+       to 130 more, past what two cores finish in 120 minutes.
+     - high
+     - CI's budgets are 30 minutes on 8 cores, 180 CPU minutes and 100 minutes held to two
+       cores. The README keeps CI's CPU as a ledger by bench, in units of one chain_equal run at
+       tt on the same machine, so that a new row shows its cost. @@LEDGER@@
+     - The README's run time and ledger, from the clean-clone CI and the two-core run.

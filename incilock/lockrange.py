@@ -1,5 +1,6 @@
 """Lock-range search"""
 
+import math
 from dataclasses import dataclass, field
 
 CENTER = 4.0e6
@@ -7,6 +8,10 @@ SPEC_LOW = 3.6e6
 SPEC_HIGH = 4.4e6
 FINE_STEP = 40e3
 RESOLUTION = 10e3
+
+# Stretch edges, stepped in steps of at most 2 % of the lower frequency of each pair
+STRETCH = (3.2e6, 4.8e6)
+STRETCH_SHARE = 0.02
 
 # Edges in f/f0, the means of the 14 CI searches on the extracted core (three corners, ten mismatch
 # samples and ff_hot_low_lv), whose edges lay up to 61 and 128 kHz from them
@@ -54,6 +59,20 @@ def _fine_steps(start, limit, step, sign):
         count += 1
 
 
+def _stretch_steps(start, limit, share, sign):
+    """Frequencies from start outwards to limit, each step at most `share` of the lower frequency of its pair."""
+    frequency = start
+    while sign * (limit - frequency) > 1e-6:
+        # Round each step inwards to the kHz, so that it never grows past the share
+        if sign > 0:
+            frequency = math.floor(frequency * (1 + share) / 1e3) * 1e3
+        else:
+            frequency = math.ceil(frequency / (1 + share) / 1e3) * 1e3
+        if sign * (frequency - limit) >= -1e-6:
+            frequency = limit
+        yield frequency
+
+
 class Search:
     """Find both lock-range edges of a core with locks(frequency, late) -> bool.
 
@@ -61,16 +80,24 @@ class Search:
     which places the first probes beyond the specification's edges and the guards. An edge is the
     last frequency that locks from both start phases, next to the first failure going outwards.
 
+    Beyond the specification's edges, the search steps on to the stretch edges, where `stretch` gives
+    them, in steps of at most `stretch_share` of the frequency, and only then brackets from the
+    prediction. A hole between the specification's edge and the stretch edge is therefore found.
+
     coarse(frequency, late) -> bool, where given, is a cheaper run that serves only the 4 MHz check
-    and the steps inside the specification. A coarse failure is rerun with locks(), and so is every
-    coarse pass that ends up within `margin` of an edge, so each edge and its neighbours come from
-    locks() alone."""
+    and the steps out to the specification's or the stretch edges. A coarse failure is rerun with
+    locks(), and so is every coarse pass that ends up within `margin` of an edge, so each edge and its
+    neighbours come from locks() alone."""
 
     def __init__(self, locks, free_running, center=CENTER, spec_low=SPEC_LOW, spec_high=SPEC_HIGH,
                  fine_step=FINE_STEP, resolution=RESOLUTION, bracket_step=BRACKET_STEP, report=print,
-                 coarse=None, margin=COARSE_MARGIN):
+                 coarse=None, margin=COARSE_MARGIN, stretch=STRETCH, stretch_share=STRETCH_SHARE):
         if fine_step > 40e3:
             raise ValueError("fine steps must be at most 40 kHz")
+        if not 0 < stretch_share <= 0.02:
+            raise ValueError("stretch steps must be at most 2 % of the frequency")
+        if stretch is not None and not stretch[0] <= spec_low < spec_high <= stretch[1]:
+            raise ValueError(f"stretch edges {stretch!r} do not enclose the specification's edges")
         if not free_running > 0:
             raise SearchError(f"free-running frequency {free_running!r} is not positive")
         self.locks, self.coarse, self.margin = locks, coarse, margin
@@ -80,6 +107,7 @@ class Search:
             -1: (spec_low, free_running * GUARD_LOW),
             +1: (spec_high, free_running * GUARD_HIGH),
         }
+        self.stretch, self.stretch_share = stretch, stretch_share
         self.runs = []
         self.coarse_runs = []
         self.low = None
@@ -97,8 +125,8 @@ class Search:
         return locked
 
     def inside(self, frequency, late=False):
-        """Run a point of the 4 MHz check or of the steps inside the specification, coarsely first where
-        a coarse run is given."""
+        """Run a point of the 4 MHz check or of the steps out to the specification's or stretch edges,
+        coarsely first where a coarse run is given."""
         if self.coarse is not None and self.run(frequency, late, coarse=True):
             return True
         return self.run(frequency, late)
@@ -148,11 +176,19 @@ class Search:
                 return probe, failed
             failed = probe
 
+    def outwards(self, sign):
+        """Frequencies stepped from the centre, finely to the specification's edge, then to the stretch edge."""
+        spec_edge = self.limits[sign][0]
+        yield from _fine_steps(self.center, spec_edge, self.fine_step, sign)
+        if self.stretch is not None:
+            stretch_edge = self.stretch[0] if sign < 0 else self.stretch[1]
+            yield from _stretch_steps(spec_edge, stretch_edge, self.stretch_share, sign)
+
     def edge(self, sign):
-        # Step finely out to the specification's edge, then bracket beyond it
+        # Step out to the specification's edge and on to the stretch edge, then bracket beyond it
         steps = [self.center]
         failed = None
-        for frequency in _fine_steps(self.center, self.limits[sign][0], self.fine_step, sign):
+        for frequency in self.outwards(sign):
             if not self.inside(frequency):
                 failed = frequency
                 break

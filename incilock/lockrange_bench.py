@@ -1,14 +1,16 @@
 """Lock-range bench of the core"""
 
 import argparse
+import os
 import sys
 from time import process_time
 
 import numpy as np
 
 from incilock.benchdeck import assembly, signoff_environment, write_deck
+from incilock.duty import measure
 from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, rising_edges
-from incilock.lockrange import SearchError, search
+from incilock.lockrange import SPEC_HIGH, SPEC_LOW, STRETCH, SearchError, search
 from incilock.ngspice import Session, SimulationError
 from incilock.slips import judge_partial, judge_record
 
@@ -31,6 +33,8 @@ TITLE = "lockrange core drive"
 # 23 kHz and bypass turned the decisions at 2.706 and 5.868 MHz there. The steps inside the
 # specification lie hundreds of kHz from either edge and run in a second deck at 4 ns with bypass,
 # which moved the edges at tt by 80 and 21 kHz and decided every step as 1 ns did at tt, ss_cold and ff_hot.
+# reltol = 3e-3 saved a quarter of a coarse run but slipped at 3.72 MHz at tt, where 1 ns locks,
+# and KLU was no faster than Sparse in either deck, so both decks keep the default solver settings.
 COARSE_STEP = 4e-9
 COARSE_OPTIONS = "bypass=1"
 COARSE_TITLE = "lockrange core drive, coarse"
@@ -42,13 +46,14 @@ FREE_WINDOW = (2.5e-6, 5e-6)
 # Times at which a lock run is paused and judged so far
 CHECKPOINTS = np.arange(8.5e-6, 16e-6, 0.5e-6)
 
+# Drives whose locked runs give clk_out's duty cycle and the osc period alternation
+CLOCK_FREQUENCIES = (SPEC_LOW, SPEC_HIGH)
+
 
 def core_bench(env):
     """The core from the supply ramp, its bias, and its loads, driven at node sq."""
     return f"""
 {assembly("incilock_core")}
-* KLU gives the same waveforms as Sparse, in less CPU
-.option klu
 vvdd vdd 0 pwl(0 0 1u {env["vdd"]})
 iibias vdd ibias pwl(0 0 1u 1u)
 xcore sq ibias bs_en clk_out bs_drive vdd 0 incilock_core
@@ -76,7 +81,7 @@ def lock_deck(env, folder, drive, step=STEP, options="", name="lockrange.sp", ti
     body = f"""{core_bench(env)}
 vdrive drive 0 pulse({drive["low"]} {drive["high"]} 0 {drive["ramp"]} {drive["ramp"]} 124n 250n)
 rsource drive sq {drive["resistance"]}
-.save v(clk_out)
+.save v(clk_out) v(xcore.osc)
 {option}.tran {step:g} {STOP} 0 {step:g}
 """
     return write_deck(folder / name, title, env["header"], env["netlist"], body)
@@ -130,8 +135,10 @@ def measure_amplifier(env, folder):
 class LockRuns:
     """Transients of the driven core in one ngspice session, ended early once they have slipped."""
 
-    def __init__(self, session, drive, vdd, circuit=None):
+    def __init__(self, session, drive, vdd, circuit=None, watch=()):
         self.session, self.drive, self.vdd, self.circuit = session, drive, vdd, circuit
+        self.watch = tuple(watch)
+        self.clocks = {}
         self.count = 0
         self.started = 0.0
         self.select()
@@ -159,6 +166,16 @@ class LockRuns:
 
     def record(self):
         return self.session.vector("time"), self.session.vector("v(clk_out)")
+
+    def watched(self, frequency):
+        """The frequency of `watch` that this drive runs at, or None."""
+        return next((watched for watched in self.watch if abs(watched - frequency) < 1.0), None)
+
+    def measure_clock(self, time, clock):
+        figures = measure(time, self.session.vector("v(xcore.osc)"), clock, self.vdd / 2)
+        print(f"      duty {figures.duty_pct:.2f} % over {figures.cycles} cycles, osc periods {figures.odd_ns:.1f} "
+              f"and {figures.even_ns:.1f} ns", flush=True)
+        return figures
 
     def free_running(self):
         """The ring's own frequency f0, from clk_out with the drive held low."""
@@ -201,12 +218,49 @@ class LockRuns:
             return False
         print(f"      {lock.edges} edges, {lock.slips} slips, drift {lock.drift:.3f}, phase {lock.phase:.3f}, "
               f"{process_time() - self.started:.1f} s", flush=True)
+
+        # Keep the clock figures of a watched drive that locked
+        watched = self.watched(frequency)
+        if lock.locked and watched is not None:
+            self.clocks[watched, late] = self.measure_clock(time, clock)
         return lock.locked
+
+
+def deciding(frequency, runs, coarse_runs=()):
+    """Which of the search's runs decided the early start at frequency ("fine", "coarse" or None) and its result.
+
+    A fine run of a point that also ran coarse always came later and overrides it."""
+    for kind, listed in (("fine", runs), ("coarse", coarse_runs)):
+        for earlier, late, locked in listed:
+            if not late and abs(earlier - frequency) < 1.0:
+                return kind, locked
+    return None, False
+
+
+def clock_figures(clocks):
+    """Figures of each drive in clocks, and of the worst of them once every drive of CLOCK_FREQUENCIES is there."""
+    figures = {}
+    for frequency, clock in sorted(clocks.items()):
+        label = f"{frequency / 1e6:g}".replace(".", "p")
+        figures[f"duty_{label}_pct"] = f"{clock.duty_pct:.2f}"
+        figures[f"osc_alternation_{label}_ns"] = f"{clock.alternation_ns:.2f}"
+    if sorted(clocks) == sorted(CLOCK_FREQUENCIES):
+        figures["duty_low_pct"] = f"{min(clock.duty_pct for clock in clocks.values()):.2f}"
+        figures["duty_high_pct"] = f"{max(clock.duty_pct for clock in clocks.values()):.2f}"
+        figures["osc_alternation_ns"] = f"{max(clock.alternation_ns for clock in clocks.values()):.2f}"
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lock-range search of the core under signoff.")
     parser.add_argument("--step", type=float, default=STEP, help="maximum time step of the lock runs in s")
+    parser.add_argument("--no-stretch", action="store_true",
+                        help="stop the steps at the specification's edges, for a configuration with no stretch row")
     parser.add_argument("--coarse-step", type=float, default=COARSE_STEP,
                         help="maximum time step of the runs inside the specification in s, 0 to run them at --step")
     args = parser.parse_args(argv)
@@ -230,12 +284,23 @@ def main(argv=None):
     # Measure f0, then search in the same session
     started = process_time()
     try:
-        runs = LockRuns(session, drive, env["vdd"], TITLE if args.coarse_step else None)
-        coarse_runs = LockRuns(session, drive, env["vdd"], COARSE_TITLE) if args.coarse_step else None
+        runs = LockRuns(session, drive, env["vdd"], TITLE if args.coarse_step else None, watch=CLOCK_FREQUENCIES)
+        coarse_runs = (LockRuns(session, drive, env["vdd"], COARSE_TITLE, watch=CLOCK_FREQUENCIES)
+                       if args.coarse_step else None)
         free_running = runs.free_running()
         print(f"free-running ring: {free_running / 1e6:.4f} MHz", flush=True)
+
+        # Step the stretch spans at a nominal corner only, because no stretch row is held on mismatch
+        # samples and the samples cost ten searches. signoff sets SIGNOFF_SEED to the sample's number
+        # for a sample and leaves it empty at a nominal corner.
+        sample = os.environ.get("SIGNOFF_SEED", "").strip()
+        stretch = None if sample or args.no_stretch else STRETCH
+        if stretch:
+            print(f"stretch steps: to {STRETCH[0] / 1e6:g} and {STRETCH[1] / 1e6:g} MHz", flush=True)
+        else:
+            print(f"stretch steps: none, {f'sample {sample}' if sample else 'no stretch row'}", flush=True)
         edges = search(runs.locks, free_running, report=lambda line: print(line, flush=True),
-                       coarse=coarse_runs.locks if coarse_runs else None)
+                       coarse=coarse_runs.locks if coarse_runs else None, stretch=stretch)
     except (SearchError, SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
@@ -246,6 +311,17 @@ def main(argv=None):
     print(f"f0_mhz = {free_running / 1e6:.4f}")
     print(f"low_mhz = {edges.low / 1e6:.4f}")
     print(f"high_mhz = {edges.high / 1e6:.4f}")
+
+    # Take the clock figures from the run that decided each watched drive
+    clocks = {}
+    for frequency in CLOCK_FREQUENCIES:
+        kind, locked = deciding(frequency, edges.runs, edges.coarse_runs)
+        if locked:
+            clocks[frequency] = (runs if kind == "fine" else coarse_runs).clocks[frequency, False]
+        else:
+            reason = "the search did not run it" if kind is None else f"its {kind} run did not lock"
+            print(f"no duty figure at {frequency / 1e6:g} MHz: {reason}", flush=True)
+    print_figures(clock_figures(clocks))
     return 0
 
 

@@ -60,8 +60,6 @@ def response_deck(env, folder, drive, stop):
 vdrive drive 0 pulse({drive["low"]} {drive["low"]} 0 {drive["ramp"]} {drive["ramp"]} 1n 1)
 rsource drive sq {drive["resistance"]}
 .save v(osc) v(xring.n2)
-* KLU gives the same waveforms as Sparse, in less CPU
-.option klu
 .tran {STEP:g} {stop:g} 0 {STEP:g}
 """
     return write_deck(folder / "response.sp", "model phase response", env["header"], env["netlist"], body)
@@ -258,31 +256,66 @@ def transistor_edge(locks, start, sign, report):
     raise SimulationError(f"no lock from both starts within {MAX_PROBES} steps inside {passed / 1e6:.3f} MHz")
 
 
-def main(argv=None):
-    argparse.ArgumentParser(description="Injection model against a transistor search, under signoff.").parse_args(argv)
-    env = signoff_environment()
-    folder = env["folder"]
-    print(f"model at {env['corner']}, vdd {env['vdd']} V, step {STEP * 1e9:g} ns", flush=True)
-    started = process_time()
-    try:
-        drive = measure_amplifier(env, folder)
+class Window:
+    """The core's phase response and the lock range that the model reads from it."""
+
+    def __init__(self, env, folder):
+        self.drive = measure_amplifier(env, folder)
 
         # Free-running ring and its phase response to one pulse
         session = Session(open(folder / "response.log", "w"))
-        first = ResponseRuns(session, drive, env["vdd"])
+        runs = ResponseRuns(session, self.drive, env["vdd"])
         stop = REFERENCE_AFTER + (max(READ_EDGES) + 2) * LONGEST_PERIOD
-        session.load(response_deck(env, folder, drive, stop))
-        free_edges, period, node = first.free()
-        f0 = 1 / period
-        print(f"free-running ring: {f0 / 1e6:.4f} MHz, stage delay {period / 6 * 1e9:.2f} ns, "
-              f"stage node centre {node:.3f} V", flush=True)
-        response = PhaseResponse(first, free_edges, period, report=lambda line: print(line, flush=True))
-        measured = response.sweep()
-        response.write(folder / "phase_response.csv")
-        left_out = sum(1 for _, settled in response.points.values() if not settled)
+        session.load(response_deck(env, folder, self.drive, stop))
+        free_edges, self.period, self.node = runs.free()
+        self.f0 = 1 / self.period
+        print(f"free-running ring: {self.f0 / 1e6:.4f} MHz, stage delay {self.period / 6 * 1e9:.2f} ns, "
+              f"stage node centre {self.node:.3f} V", flush=True)
+        self.response = PhaseResponse(runs, free_edges, self.period, report=lambda line: print(line, flush=True))
+        self.measured = self.response.sweep()
+        self.response.write(folder / "phase_response.csv")
+        self.left_out = sum(1 for _, settled in self.response.points.values() if not settled)
+
+        # Read the model's edges from the response
+        self.low, self.high = model.lock_edges(self.f0, self.measured)
+        self.figures = window_figures(self.period, self.low, self.high)
+        self.runs = runs.count
+        print(f"model edges {self.low / 1e6:.4f} and {self.high / 1e6:.4f} MHz, {self.runs} response runs, "
+              f"{self.left_out} unsettled phases left out", flush=True)
+
+
+def window_figures(period, low, high):
+    """Ring frequency, stage delay and the model's edges, as the bench prints them."""
+    if not period > 0 or not 0 < low < high:
+        raise model.ModelError(f"no window: period {period:g} s, edges {low:g} and {high:g} Hz")
+    return {"f0_mhz": f"{1 / period / 1e6:.4f}", "t0_ns": f"{period / 6 * 1e9:.3f}",
+            "model_low_mhz": f"{low / 1e6:.4f}", "model_high_mhz": f"{high / 1e6:.4f}"}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def phase_response_bench(env, started):
+    try:
+        window = Window(env, env["folder"])
+    except (SimulationError, WaveformError, model.ModelError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    print_figures({**window.figures, "unsettled_phases": window.left_out, "runs": window.runs,
+                   "response_s": f"{process_time() - started:.1f}"})
+    return 0
+
+
+def model_bench(env, started):
+    folder = env["folder"]
+    try:
+        window = Window(env, folder)
+        f0, measured = window.f0, window.measured
 
         # Noise of the charging currents at the stage node's centre
-        unit, frequency, fractional = charging_noise(env, folder, node)
+        unit, frequency, fractional = charging_noise(env, folder, window.node)
         print(f"charging current {unit * 1e6:.3f} uA a source", flush=True)
     except (SimulationError, WaveformError, model.ModelError) as error:
         print(f"error: {error}", flush=True)
@@ -291,11 +324,10 @@ def main(argv=None):
     # Model figures
     try:
         s_y = list(zip(frequency.tolist(), fractional.tolist()))
-        low, high = model.lock_edges(f0, measured)
         white = float(np.interp(np.log10(WHITE_OFFSET), np.log10(frequency), fractional))
         jitter = model.period_jitter(white, f0)
         lock = noise = None
-        if low < TONE < high:
+        if window.low < TONE < window.high:
             anchor, _ = model.fixed_point(f0, TONE, measured)
             lock = model.lock_time(f0, TONE, measured, (anchor + 0.5) % 1.0)
             noise = model.locked_phase_noise_dbc(PN_OFFSET, f0, TONE, measured, s_y)
@@ -305,14 +337,12 @@ def main(argv=None):
     except model.ModelError as error:
         print(f"error: {error}", flush=True)
         return 1
-    print(f"model edges {low / 1e6:.4f} and {high / 1e6:.4f} MHz, {response.runs.count} response runs, "
-          f"{left_out} unsettled phases left out", flush=True)
 
     # Transistor edges, searched from the model's edges on the same core
     try:
         lock_session = Session(open(folder / "lockrange.log", "w"))
-        lock_session.load(lock_deck(env, folder, drive))
-        runs = LockRuns(lock_session, drive, env["vdd"])
+        lock_session.load(lock_deck(env, folder, window.drive))
+        runs = LockRuns(lock_session, window.drive, env["vdd"])
 
         def locks(frequency, late):
             result = runs.locks(frequency, late)
@@ -320,8 +350,8 @@ def main(argv=None):
                   f"{'locked' if result else 'not locked'}", flush=True)
             return result
 
-        measured_low = transistor_edge(locks, low, -1, print)
-        measured_high = transistor_edge(locks, high, +1, print)
+        measured_low = transistor_edge(locks, window.low, -1, print)
+        measured_high = transistor_edge(locks, window.high, +1, print)
     except (SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1
@@ -331,27 +361,35 @@ def main(argv=None):
         return 1
 
     (folder / "model.json").write_text(json.dumps({
-        "corner": env["corner"], "f0": f0, "model_low": low, "model_high": high,
+        "corner": env["corner"], "f0": f0, "model_low": window.low, "model_high": window.high,
         "transistor_low": measured_low, "transistor_high": measured_high,
         "noise_frequency": frequency.tolist(), "fractional_noise": fractional.tolist(),
         "unit_current": unit}, indent=1))
-    print(f"f0_mhz = {f0 / 1e6:.4f}")
-    print(f"t0_ns = {period / 6 * 1e9:.3f}")
-    print(f"model_low_mhz = {low / 1e6:.4f}")
-    print(f"model_high_mhz = {high / 1e6:.4f}")
-    print(f"transistor_low_mhz = {measured_low / 1e6:.4f}")
-    print(f"transistor_high_mhz = {measured_high / 1e6:.4f}")
-    print(f"low_edge_error_pct = {abs(low - measured_low) / width * 100:.2f}")
-    print(f"high_edge_error_pct = {abs(high - measured_high) / width * 100:.2f}")
-    print(f"jitter_ps = {jitter * 1e12:.2f}")
+    figures = {**window.figures,
+               "transistor_low_mhz": f"{measured_low / 1e6:.4f}",
+               "transistor_high_mhz": f"{measured_high / 1e6:.4f}",
+               "low_edge_error_pct": f"{abs(window.low - measured_low) / width * 100:.2f}",
+               "high_edge_error_pct": f"{abs(window.high - measured_high) / width * 100:.2f}",
+               "jitter_ps": f"{jitter * 1e12:.2f}"}
     if lock is not None:
-        print(f"lock_time_us = {lock.time * 1e6:.3f}")
+        figures["lock_time_us"] = f"{lock.time * 1e6:.3f}"
         print("pn_10k_dbc is an estimate from .noise of the charging currents, not a periodic noise analysis")
-        print(f"pn_10k_dbc = {noise:.1f}")
-    print(f"unsettled_phases = {left_out}")
-    print(f"runs = {response.runs.count + runs.count}")
-    print(f"model_s = {process_time() - started:.1f}")
+        figures["pn_10k_dbc"] = f"{noise:.1f}"
+    print_figures({**figures, "unsettled_phases": window.left_out, "runs": window.runs + runs.count,
+                   "model_s": f"{process_time() - started:.1f}"})
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Injection model against a transistor search, under signoff.")
+    parser.add_argument("--window-only", action="store_true",
+                        help="stop at the model's window, with no noise run and no transistor search")
+    args = parser.parse_args(argv)
+    env = signoff_environment()
+    name = "phase_response" if args.window_only else "model"
+    print(f"{name} at {env['corner']}, vdd {env['vdd']} V, step {STEP * 1e9:g} ns", flush=True)
+    started = process_time()
+    return (phase_response_bench if args.window_only else model_bench)(env, started)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from incilock.lockrange import COARSE_MARGIN, HIGH_FROM_LOW, PREDICTED_LOW, SearchError, search
+from incilock.lockrange import COARSE_MARGIN, HIGH_FROM_LOW, PREDICTED_LOW, STRETCH, SearchError, search
 
 CASES = Path(__file__).parent / "cases"
 FREE_RUNNING = 4.35e6
+
+# Stretch steps of 2 % from 3.6 down to 3.2 MHz and from 4.4 up to 4.8 MHz
+STRETCH_STEPS = 6 + 5
 
 
 def quiet(line):
@@ -131,30 +134,35 @@ def test_missing_free_running_frequency_is_an_error():
         search(window(3.0e6, 6.0e6), 0.0, report=quiet)
 
 
+@pytest.mark.parametrize("stretch", [STRETCH, None])
 @pytest.mark.parametrize("free_running", [3.55e6, 3.85e6, 4.35e6, 5.0e6])
 @pytest.mark.parametrize("skew", [0.9, 1.0, 1.1])
-def test_run_count_of_a_plain_window_is_bounded(free_running, skew):
+def test_run_count_of_a_plain_window_is_bounded(free_running, skew, stretch):
     low, high = 0.70 * free_running * skew + 3e3, 1.52 * free_running * skew - 7e3
-    edges = search(window(low, high), free_running, report=quiet)
+    edges = search(window(low, high), free_running, report=quiet, stretch=stretch)
     full = sum(locked for _, _, locked in edges.runs)
-    print(f"f0 {free_running / 1e6:g} MHz, window {skew:g} times the prediction: {len(edges.runs)} runs, "
-          f"{full} of them locked")
-    assert len(edges.runs) <= 48
-    assert full <= 36
+    extra = STRETCH_STEPS if stretch else 0
+    print(f"f0 {free_running / 1e6:g} MHz, window {skew:g} times the prediction, stretch {stretch}: "
+          f"{len(edges.runs)} runs, {full} of them locked")
+    assert len(edges.runs) <= 48 + extra
+    assert full <= 36 + extra
 
 
+@pytest.mark.parametrize("stretch", [STRETCH, None])
 @pytest.mark.parametrize("free_running, low_offset, high_offset", [(3.56e6, 60e3, 40e3), (3.73e6, 20e3, -10e3),
                                                                    (3.86e6, -50e3, 50e3), (4.53e6, 10e3, -50e3)])
-def test_edges_near_the_prediction_take_few_runs(free_running, low_offset, high_offset):
+def test_edges_near_the_prediction_take_few_runs(free_running, low_offset, high_offset, stretch):
     low = round(free_running * PREDICTED_LOW + low_offset, -3)
     offset, slope = HIGH_FROM_LOW
     high = round(free_running * offset + slope * low + high_offset, -3)
-    edges = search(window(low, high), free_running, report=quiet, coarse=window(low, high))
+    edges = search(window(low, high), free_running, report=quiet, coarse=window(low, high), stretch=stretch)
     beyond = [run for run in edges.runs if not 3.6e6 <= run[0] <= 4.4e6]
     print(f"f0 {free_running / 1e6:g} MHz, edges {low_offset / 1e3:+g} and {high_offset / 1e3:+g} kHz off the "
-          f"prediction: {len(beyond)} fine runs beyond the specification")
+          f"prediction, stretch {stretch}: {len(beyond)} fine runs beyond the specification")
     assert low <= edges.low <= low + 10e3 and high - 10e3 <= edges.high <= high
-    assert len(beyond) <= 12
+
+    # An edge inside a stretch span reruns the stretch steps within the margin at the fine step
+    assert len(beyond) <= (15 if stretch else 12)
 
 
 def narrow(low, high, by):
@@ -169,18 +177,20 @@ def assert_fine_edges(edges):
         assert any(not locked and 0 < sign * (frequency - edge) <= 10e3 for frequency, _, locked in edges.runs)
 
 
+@pytest.mark.parametrize("stretch, span, count", [(None, (3.6e6, 4.4e6), 22), (STRETCH, STRETCH, 22 + STRETCH_STEPS)])
 @pytest.mark.parametrize("by", [-30e3, 0.0, 50e3])
-def test_coarse_runs_serve_only_the_inside(by):
-    fine = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet)
-    edges = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet, coarse=narrow(2.71e6, 5.86e6, by))
+def test_coarse_runs_serve_only_the_steps(by, stretch, span, count):
+    fine = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet, stretch=stretch)
+    edges = search(window(2.71e6, 5.86e6), 3.73e6, report=quiet, coarse=narrow(2.71e6, 5.86e6, by), stretch=stretch)
     coarse = sorted({frequency for frequency, _, _ in edges.coarse_runs})
-    print(f"coarse window {by / 1e3:+g} kHz narrower: {len(edges.coarse_runs)} coarse runs from "
+    print(f"coarse window {by / 1e3:+g} kHz narrower, stretch {stretch}: {len(edges.coarse_runs)} coarse runs from "
           f"{coarse[0] / 1e6:g} to {coarse[-1] / 1e6:g} MHz, {len(edges.runs)} fine runs, "
           f"edges {edges.low / 1e6:.4f} and {edges.high / 1e6:.4f} MHz")
     assert (edges.low, edges.high) == (fine.low, fine.high)
-    assert all(3.6e6 <= frequency <= 4.4e6 for frequency in coarse)
-    assert len(edges.coarse_runs) == 22 and all(locked for _, _, locked in edges.coarse_runs)
-    assert all(not 3.6e6 <= frequency <= 4.4e6 for frequency, _, _ in edges.runs)
+    assert all(span[0] <= frequency <= span[1] for frequency in coarse)
+    assert coarse[0] == pytest.approx(span[0]) and coarse[-1] == pytest.approx(span[1])
+    assert len(edges.coarse_runs) == count and all(locked for _, _, locked in edges.coarse_runs)
+    assert all(not span[0] <= frequency <= span[1] for frequency, _, _ in edges.runs)
     assert_fine_edges(edges)
 
 
@@ -257,10 +267,74 @@ def test_steps_inside_the_specification_run_coarse_and_locked():
         return 3.0e6 <= frequency <= 5.0e6
 
     edges = search(window(3.0e6, 5.0e6), FREE_RUNNING, report=quiet, coarse=coarse)
-    inside = sorted(set(tried))
+    inside = sorted({frequency for frequency in tried if 3.6e6 <= frequency <= 4.4e6})
     gaps = [high - low for low, high in zip(inside, inside[1:])]
     print(f"{len(inside)} coarse frequencies, widest step {max(gaps) / 1e3:.0f} kHz")
     assert max(gaps) <= 40e3 + 1
     assert inside[0] == pytest.approx(3.6e6) and inside[-1] == pytest.approx(4.4e6)
     assert all(locked for _, _, locked in edges.coarse_runs)
     assert (4.0e6, True, True) in edges.coarse_runs
+
+
+@pytest.mark.parametrize("coarse", [False, True])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_hole_in_a_stretch_span_is_found(side, coarse):
+    locks = lock_map(CASES / f"lock_map_stretch_hole_{side}.csv")
+    edges = search(locks, FREE_RUNNING, report=quiet, coarse=locks if coarse else None)
+    print(f"hole {'3.35 to 3.45' if side == 'low' else '4.55 to 4.65'} MHz, {'coarse and fine' if coarse else 'fine'} "
+          f"runs: found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz")
+    if side == "low":
+        assert 3.45e6 <= edges.low <= 3.46e6
+        assert 5.59e6 <= edges.high < 5.6e6
+    else:
+        assert 2.9e6 <= edges.low <= 2.91e6
+        assert 4.54e6 <= edges.high < 4.55e6
+    assert_fine_edges(edges)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_hole_in_a_stretch_span_is_passed_over_without_stretch_steps(side):
+    locks = lock_map(CASES / f"lock_map_stretch_hole_{side}.csv")
+    edges = search(locks, FREE_RUNNING, report=quiet, coarse=locks, stretch=None)
+    beyond = sorted({frequency for frequency, _, _ in edges.runs + edges.coarse_runs
+                     if not 3.6e6 <= frequency <= 4.4e6})
+    print(f"stretch steps off, hole on the {side} side: found {edges.low / 1e6:.4f} to {edges.high / 1e6:.4f} MHz, "
+          f"runs beyond the specification at {[round(frequency / 1e6, 3) for frequency in beyond]}")
+    if side == "low":
+        assert 2.6e6 <= edges.low <= 2.61e6
+    else:
+        assert 6.19e6 <= edges.high < 6.2e6
+    assert len(edges.coarse_runs) == 22
+
+
+@pytest.mark.parametrize("coarse", [False, True])
+def test_steps_never_exceed_2_percent_in_the_stretch_spans(coarse):
+    tried = []
+
+    def locks(frequency, late=False):
+        tried.append(frequency)
+        return 2.5e6 <= frequency <= 6.5e6
+
+    def fine(frequency, late=False):
+        return 2.5e6 <= frequency <= 6.5e6
+
+    if coarse:
+        search(fine, FREE_RUNNING, report=quiet, coarse=locks)
+    else:
+        search(locks, FREE_RUNNING, report=quiet)
+    for low_end, high_end in ((STRETCH[0], 3.6e6), (4.4e6, STRETCH[1])):
+        span = sorted({frequency for frequency in tried if low_end <= frequency <= high_end})
+        shares = [(high - low) / low for low, high in zip(span, span[1:])]
+        print(f"{len(span)} frequencies from {low_end / 1e6:g} to {high_end / 1e6:g} MHz, widest step "
+              f"{max(shares) * 100:.2f} %")
+        assert span[0] == pytest.approx(low_end) and span[-1] == pytest.approx(high_end)
+        assert max(shares) <= 0.02 + 1e-9
+        assert len(span) >= 5
+
+
+@pytest.mark.parametrize("settings", [{"stretch": (3.7e6, 4.8e6)}, {"stretch": (3.2e6, 4.2e6)},
+                                      {"stretch_share": 0.03}, {"stretch_share": 0.0}])
+def test_stretch_settings_out_of_bounds_are_refused(settings):
+    print(f"settings {settings} must be refused")
+    with pytest.raises(ValueError):
+        search(window(3.0e6, 6.0e6), FREE_RUNNING, report=quiet, **settings)

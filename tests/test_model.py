@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from incilock import model_bench
 from incilock.model import (ModelError, PhaseResponse, fixed_point, free_phase_noise_dbc, lock_edges, lock_time,
                             locks, phase_errors,
                             locked_phase_noise_dbc, period_jitter)
+from incilock.model_bench import window_figures
 
 CASES = Path(__file__).parent / "cases"
 F0 = 3.73e6
@@ -258,3 +260,26 @@ def test_extracted_response_gives_the_transistor_edges():
     stable = max(first for start, stop, first, last in response.pieces() if -2 < (last - first) / (stop - start) < 0
                  and first < 0.5)
     assert found[1] > f0 / (1 - stable)
+
+
+def test_window_figures_scale_and_order():
+    figures = window_figures(1 / 3.7228e6, 2.706e6, 5.858e6)
+    print(f"window figures: {figures}")
+    assert figures == {"f0_mhz": "3.7228", "t0_ns": "44.769", "model_low_mhz": "2.7060", "model_high_mhz": "5.8580"}
+
+
+@pytest.mark.parametrize("period, low, high", [(0.0, 2.7e6, 5.9e6), (2.7e-7, 5.9e6, 2.7e6), (2.7e-7, 0.0, 5.9e6),
+                                               (2.7e-7, float("nan"), 5.9e6)])
+def test_window_without_width_is_an_error(period, low, high):
+    print(f"period {period:g} s, edges {low:g} and {high:g} Hz")
+    with pytest.raises(ModelError, match="no window"):
+        window_figures(period, low, high)
+
+
+@pytest.mark.parametrize("argv", [[], ["--window-only"]])
+def test_bench_outside_signoff_is_an_error(argv, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    print(f"model bench {argv} with no signoff environment")
+    with pytest.raises(SystemExit, match="SIGNOFF_"):
+        model_bench.main(argv)

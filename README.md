@@ -16,7 +16,7 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 3d60a1a (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml, each ending SIGNOFF PASS), except those whose Bench names a make target.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 87fd501 (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml, each ending SIGNOFF PASS), except those whose Bench names a make target.
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
@@ -29,9 +29,9 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | The same, 5 mismatch samples at ss_cold and ff_hot | 2.88 and 5.69 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same at the crossing with the least margin | 3.28 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same at all five crossings | 2.24 to 3.28 and 4.87 to 7.11 MHz | ss_cold_high_hv, ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-lockrange` | extracted |
-| Model's edges from the core's phase response, distance from the transistor edges | 1.0 and 3.6 % of the width | tt | at most 10 % | model | model against extracted |
-| Model's window | 2.67 to 5.75 MHz | tt | 3.6 to 4.4 MHz | model | model |
-| clk_out phase noise at 10 kHz, locked (stretch) | -105.0 dBc/Hz | tt | at most -90 dBc/Hz | model | model estimate from .noise |
+| Model's edges from the core's phase response, distance from the transistor edges | 1.3 and 3.9 % of the width | tt | at most 10 % | model | model against extracted |
+| Model's window | 2.67 to 5.73 MHz | tt | 3.6 to 4.4 MHz | model | model |
+| clk_out phase noise at 10 kHz, locked (stretch) | -104.4 dBc/Hz | tt | at most -90 dBc/Hz | model | model estimate from .noise |
 | Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
 | Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
 | Pulse width over stage delay T0, corners and crossings | 0.92 to 1.04 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
@@ -44,7 +44,7 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Band-pass output in switched backscatter cycles | 8.5 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
 | 4 MHz ripple on vdc, switch open | 212 mV | tt | at least 200 mV | rect_ripple | schematic |
 | vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple | schematic |
-| Backscatter depth, switch held | 3.11 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
+| Backscatter depth, switch held | 3.10 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
 | Lowest total reader power that locks | 106 uW | ss_cold | 150 uW given | `make min-power` | extracted core, schematic front end |
 | Clock divider logic: bench failures, unknowns after reset | 0, 0 | Icarus | 0 | clkdiv_sim | RTL |
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
@@ -60,18 +60,18 @@ The rows still open are listed with their reasons in [signoff/pending](signoff/p
 
 You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with its shared library, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`, the sign-off command of this workplace, which the project's checks are run through. Only a final line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands do all the set-up. Each installs the Python packages of requirements.txt into the Python that runs it (set PYTHON to choose another) and draws the layout first.
+Two commands do all the set-up. Each makes the project's own Python environment in build/venv with the `python3` first on the path (set BASE_PYTHON to choose another), installs the packages of requirements.txt into it, and draws the layout first. Debian's system Python refuses packages installed beside its own, so nothing is installed outside build/.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the whole chain at tt and writes doc/chain_tt.png (clk_out and the injection pulses, and each clk_out edge against the 2 MHz grid). |
-| `make check` | Runs the tests (pytest), then `signoff run` on each configuration in signoff/, side by side. |
+| `make demo` | Runs the whole chain at tt and writes build/chain_tt.png (clk_out and the injection pulses, and each clk_out edge against the 2 MHz grid). |
+| `make check` | Runs the tests (pytest), then `signoff run` on each configuration in signoff/: incilock.toml on every core, the other two one after another beside it. |
 
-Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the shortest bench of every block at the five crossings, `make crossing-lockrange` searches the lock range at all five, `make min-power` finds the lowest reader power that still locks at each corner, `make logic-sim` and `make flow` run the clock divider's bench and its OpenROAD flow, `make plots` remakes the datasheet's plots from the last runs, `make layout` draws the core into build/gds/, and `make tables` remakes the gm/ID and stage-delay tables. `.ci/run` installs what it needs into build/venv, prints signoff/pending and calls `make check`.
+Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the shortest bench of every block at the five crossings, `make crossing-lockrange` searches the lock range at all five, `make crossing-mismatch` searches it with five mismatch samples at ff_hot_low_lv, `make lockmap` maps the lock range in 2 % steps at tt, ss_cold and ff_hot, `make min-power` finds the lowest reader power that still locks at each corner, `make logic-sim` and `make flow` run the clock divider's bench and its OpenROAD flow, `make plots` remakes the datasheet's plots in doc/ from the last runs, `make layout` draws the core into build/gds/, and `make tables` remakes the gm/ID and stage-delay tables. `.ci/run` installs the system packages that it needs, prints signoff/pending and calls `make check`.
 
 ## Run time
 
-The whole of `.ci/run` in a clean clone of commit 3d60a1a took 33 min 37 s on this machine's 8 cores and 209 min of CPU (12530 s, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU. A repeat on commit 9cebfa0, which changed only the documents and signoff/pending, took 33 min 33 s and 211 min of CPU (12644 s), also with SIGNOFF PASS for all three configurations. Both budgets are missed and listed in signoff/pending (ci_time). The same CI on commit 5bab471, held to two cores with `taskset -c 0,1`, ended with SIGNOFF PASS for all three configurations in 96 min 31 s and 189 min of CPU (11344 s), inside CI's 120 min limit but with little margin. The 14 lock-range searches (three corners, ten mismatch samples and one crossing) took 395 to 512 s of CPU each in the 8-core run of 3d60a1a, 31 to 37 transients of which 22 are the coarse runs inside 3.6 to 4.4 MHz (search_time, budget 420 s). The nine chain runs and the chain run of the planted injection fault take about 200 s of CPU each, and the model bench about 400 s, twice (once more for its planted fault).
+The whole of `.ci/run` in a clean clone of commit 87fd501 took 22 min 37 s on this machine's 8 cores and 143 min of CPU (8584 s of user and system time, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU, and ended with SIGNOFF PASS for all three configurations. `make check` runs signoff/incilock.toml with one worker a core and the two smaller configurations one after another beside it with one worker, so that no more simulations run than there are cores and one. The 14 lock-range searches (three corners, ten mismatch samples and one crossing) took 305 to 404 s of CPU each for the search itself, with 33 to 37 transients of which 22 are the coarse runs inside 3.6 to 4.4 MHz, and about 14 s more for the amplifier run that sets the drive (budget 420 s a search). Run alone at tt before this commit, a chain run took 160 s of CPU with Sparse and 157 s with KLU, and the model bench about 300 s; CI runs ten chain runs (nine and the planted injection fault) and the model bench twice (once more for its planted fault). The earlier figures are in doc/design_notes.rst (CI within its budget). Two cores were not measured for this commit; commit 5bab471, which used 189 min of CPU, finished in 96 min 31 s held to two cores with `taskset -c 0,1`.
 
 ## Layout of the repository
 
