@@ -180,12 +180,38 @@ slip against the reader's tone difference. The corners are tt (1.8 V, 27 C), ss_
 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), with
 five crossings outside them (signoff/crossings.toml).
 
+Power balance
+~~~~~~~~~~~~~
+
+The core must have its own supply. At 150 uW of reader power the rectifier delivers far less DC
+power into its 100 kohm load than the amplifier, pulse generator, ring and divider draw from vdd,
+at every corner, so vdc cannot run the core. vdc is the tag's harvested supply for a regulator
+elsewhere, and the figures below come from the CI run named under Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 32 24
+
+   * - Corner
+     - Core power from vdd (chain_equal, extracted core)
+     - DC power into 100 kohm (rect_ripple, schematic)
+     - vdc (rect_ripple)
+@@POWERTABLE@@
+
 Results
 -------
 
-Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit 87fd501, unless
-the Run column names a make target. The Kind column says whether it comes from the model, the
-schematic or the extracted layout.
+Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit
+@@COMMIT@@, unless the Run column names a make target. The Kind column says whether it comes from
+the model, the schematic or the extracted layout.
+
+The lock-range search steps outwards from 4 MHz in 40 kHz steps to 3.6 and 4.4 MHz, and at tt,
+ss_cold and ff_hot on to the stretch rows' 3.2 and 4.8 MHz in steps of at most 2 %. Beyond those it
+jumps to the edge that the measured f0 predicts and bisects it to 10 kHz, so a printed edge under
+3.2 MHz or over 4.8 MHz is the edge of the lock region next to the prediction, and the span
+between was not stepped in CI. The mismatch samples and the crossing stop their steps at 3.6 and
+4.4 MHz, because they hold no stretch row. ``make lockmap`` steps the whole span at the three
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +253,19 @@ schematic or the extracted layout.
      - 3.6 to 4.4 MHz
      - make crossing-lockrange
      - extracted
+   * - Lock range, 5 mismatch samples at ff_hot_low_lv
+     - 3.250 to 3.427 and 7.134 to 7.441 MHz
+     - ff_hot_low_lv
+     - 3.6 to 4.4 MHz
+     - make crossing-mismatch
+     - extracted
+   * - Holes in the lock map, 2 % steps from below the low edge to above the high edge
+     - none
+     - tt, ss_cold, ff_hot
+     - none
+     - make lockmap
+     - extracted
+@@DUTYROWS@@
    * - Model's edges against the transistor edges, share of the width
      - 1.3 % and 3.9 %
      - tt
@@ -398,7 +437,10 @@ than -2, where no fixed point is stable. The ring then alternates between two ar
 no slip, which both the model and the edge counter count as lock.
 
 The same bench then searches the transistor edges on the same core from the model's edges, in
-40 kHz steps bisected to 10 kHz, and holds each edge to a lock from both start phases.
+40 kHz steps bisected to 10 kHz, and holds each edge to a lock from both start phases. A second
+bench, ``phase_response``, measures the same phase response and prints the model's window alone,
+without the noise run and the transistor search. The rows that hold the model's window to 3.6
+and 4.4 MHz read it, so the planted weak-injection fault reruns only that bench.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +591,8 @@ Plots and how to make them
    * - Plot
      - Made by
    * - chain_tt.png
-     - ``make demo``: chain_equal at tt, extracted core
+     - ``make plots`` after ``make check`` (chain_equal at tt, extracted core). ``make demo``
+       writes the same plot to build/chain_tt.png.
    * - lockrange.png
      - ``make plots`` after ``make check`` and ``make crossing-lockrange``
    * - phase_response.png, phase_noise.png
