@@ -196,13 +196,24 @@ elsewhere, and the figures below come from the CI run named under Results.
      - Core power from vdd (chain_equal, extracted core)
      - DC power into 100 kohm (rect_ripple, schematic)
      - vdc (rect_ripple)
-@@POWERTABLE@@
+   * - tt
+     - 31.2 uW
+     - 10.3 uW
+     - 1.00 V
+   * - ss_cold
+     - 22.4 uW
+     - 0.28 uW
+     - 0.17 V
+   * - ff_hot
+     - 46.2 uW
+     - 1.04 uW
+     - 0.32 V
 
 Results
 -------
 
 Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit
-@@COMMIT@@, unless the Run column names a make target. The Kind column says whether it comes from
+9744575, unless the Run column names a make target. The Kind column says whether it comes from
 the model, the schematic or the extracted layout.
 
 The lock-range search steps outwards from 4 MHz in 40 kHz steps to 3.6 and 4.4 MHz, and at tt,
@@ -265,9 +276,20 @@ corners.
      - none
      - make lockmap
      - extracted
-@@DUTYROWS@@
+   * - clk_out duty cycle at 3.6 and 4.4 MHz
+     - 49.9 to 50.4 %
+     - tt, ss_cold
+     - 45 to 55 %
+     - lockrange
+     - extracted
+   * - The same at the five crossings
+     - 46.8 to 50.5 %
+     - ss_cold_high, ff_hot_low_lv
+     - 45 to 55 %
+     - duty, lockrange
+     - extracted
    * - Model's edges against the transistor edges, share of the width
-     - 1.3 % and 3.9 %
+     - 0.9 % and 4.2 %
      - tt
      - at most 10 %
      - model
@@ -276,7 +298,7 @@ corners.
      - 2.67 to 5.73 MHz
      - tt
      - 3.6 to 4.4 MHz
-     - model
+     - phase_response
      - model
    * - Lock time at 4 MHz, from half a cycle off
      - 1.25 us
@@ -446,20 +468,20 @@ and 4.4 MHz read it, so the planted weak-injection fault reruns only that bench.
    :header-rows: 1
    :widths: 44 18 38
 
-   * - Figure at tt (model bench, CI run of commit 87fd501)
+   * - Figure at tt (model bench, CI run of commit 9744575)
      - Value
      - Kind and run
    * - Free-running ring f0, stage delay T0
      - 3.722 MHz, 44.8 ns
      - extracted core, model bench
    * - Model's lock-range edges
-     - 2.670 to 5.727 MHz
+     - 2.673 to 5.728 MHz
      - model, from the extracted core's phase response
    * - Transistor edges searched from them
-     - 2.710 to 5.850 MHz
+     - 2.700 to 5.860 MHz
      - extracted core, model bench
    * - Distance of the model's edges, share of the transistor width
-     - 1.3 % and 3.9 %
+     - 0.9 % and 4.2 %
      - model against extracted core (limit 10 %)
    * - Lock time at 4 MHz from half a cycle off the locked phase
      - 1.25 us
@@ -545,6 +567,11 @@ Known limits
   supply would not serve the tag there. At the crossing ss_cold_high vdc is 0.05 V, the
   band-pass output in switched backscatter cycles is 2.5 mV against the amplifier's 6 mV floor,
   and chain_backscatter gives 33 pulses where 32 are expected.
+* At the slow, cold crossings with high passives, a 4.4 MHz drive makes the ring alternate its
+  periods (by 27 to 32 ns, ``duty`` bench), which the divider turns into a clk_out duty cycle of
+  46.8 to 47.2 %, while clk_out's rising edges stay on the grid. Which half of clk_out gets the
+  short period depends on the divider's state when the orbit settles, so a run with another
+  solver gave the mirror figure, 53.3 %.
 * At ff, 80 C and 1.62 V the backscatter switch changes the input power by 2.64 to 2.74 dB against
   3 dB (``make crossings``). A stronger switch would cut the band-pass output at ss_cold under the
   amplifier's floor.

@@ -437,3 +437,23 @@ Mismatch at the crossing with the least margin
    sample's low edge lies between 0.724 and 0.728 times its own f0. The crossing rows are held
    without samples, so these figures gate nothing. Sample 5 ran on Sparse, after the lock decks
    dropped ``.option klu``, and the other runs on KLU.
+
+Duty cycle from coarse runs
+   The duty bench was tried with the lock-range search's coarse runs (4 ns with bypass) at the two
+   slow crossings with high passives. At 4.4 MHz the coarse runs showed the ring's period-2 orbit
+   but smaller, 23.8 and 21.1 ns of alternation against 32.2 and 27.4 ns at 1 ns, and put the short
+   period in the other half of clk_out (52.9 % and 47.7 % against 46.8 % and 53.3 %). The coarse
+   step understates the orbit by about a quarter, so the duty bench runs at 1 ns. At the three
+   corners and at ff_hot_low_lv the search's own coarse runs give the figure, and there the
+   alternation is at most 2.6 ns.
+
+CI on a slower machine
+   The clean-clone CI of commit 9744575 (``time bash .ci/run``, empty HOME, 8 cores) ended with
+   SIGNOFF PASS for all three configurations in 43 min 21 s and 300 CPU minutes, against 22 min
+   37 s and 143 CPU minutes for commit 87fd501 on the machine of the previous figures. On this
+   machine chain_equal at tt takes 218 s of CPU alone against 160 s there, and its runs in CI took
+   342 to 378 s each, beside seven other simulations. A lock-range search took 661 to 916 s in CI
+   against 305 to 404 s there. The stretch steps add 11 coarse runs at each of the three corners,
+   and the duty bench four two-run benches. The model bench's fault now reruns only the 145 s
+   phase response in place of the 602 s model bench, and the model and lock-range benches start
+   first, so that the short benches fill in beside them.

@@ -257,7 +257,9 @@ schematic otherwise.
        3.42 MHz, and twice that 3.57 MHz.
      - medium
      - ``make crossing-mismatch`` runs the lock-range search with five fixed-seed samples at
-       ff_hot_low_lv. @@CROSSMM@@
+       ff_hot_low_lv. Its run gave low edges of 3.250 to 3.427 MHz and high
+       edges of 7.134 to 7.441 MHz (nominal 3.282 and 7.109 MHz), so the worst sample leaves
+       173 kHz under 3.6 MHz.
      - ``make crossing-mismatch``, recorded in doc/design_notes.rst (Mismatch at the crossing
        with the least margin), and crossing_lock_range_low.
    * - 29
@@ -271,7 +273,8 @@ schematic otherwise.
        brackets from the prediction. The mismatch samples, which hold no stretch row, stop at
        3.6 and 4.4 MHz. The datasheet says that a printed edge beyond 3.2 or 4.8 MHz is the
        edge next to the prediction. ``make lockmap`` maps the whole span in 2 % steps at tt,
-       ss_cold and ff_hot. @@LOCKMAP@@
+       ss_cold and ff_hot. Its run found no hole, with locked points from 2.746 to
+       5.827 MHz at tt, 2.801 to 5.944 MHz at ss_cold and 2.639 to 5.601 MHz at ff_hot.
      - tests/test_lockrange.py (holes between 4.4 and 4.8 MHz and between 3.2 and 3.6 MHz),
        tests/test_lockmap.py, ``make lockmap``.
    * - 30
@@ -292,7 +295,10 @@ schematic otherwise.
        carried ``.option klu`` with a comment that it saves 9 %, while one 1 ns lock run took
        42.5 s with KLU and 28.6 s without on another machine.
      - medium
-     - @@KLU@@ Every figure in the README and datasheet comes from the clean-clone CI of the
+     - KLU was measured against Sparse deck by deck at tt. It stays in the three chain
+       decks, where it gave the same clk_out edges and power in 0.79 of Sparse's CPU, and is gone
+       from the lock-range, model, rectifier, switch, amplifier and core decks, where it took 0.96
+       to 1.20 of Sparse's CPU. Every figure in the README and datasheet comes from the clean-clone CI of the
        commit that the README names, or from a make target that the figure names.
      - The run time and ledger in the README, doc/design_notes.rst (Solver options measured deck
        by deck).
@@ -324,5 +330,8 @@ schematic otherwise.
      - high
      - CI's budgets are 30 minutes on 8 cores, 180 CPU minutes and 100 minutes held to two
        cores. The README keeps CI's CPU as a ledger by bench, in units of one chain_equal run at
-       tt on the same machine, so that a new row shows its cost. @@LEDGER@@
+       tt on the same machine, so that a new row shows its cost. The clean-clone CI of commit 9744575 took 43 min 21 s
+       on 8 cores and 300 CPU minutes, 82 units of the 218 s that chain_equal takes alone at tt
+       on this machine, where eight runs at once take about 1.6 times their CPU alone. It is
+       over its budgets and listed in signoff/pending (ci_time).
      - The README's run time and ledger, from the clean-clone CI and the two-core run.

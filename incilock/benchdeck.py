@@ -2,6 +2,8 @@
 
 import os
 import re
+import resource
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,3 +34,13 @@ def write_deck(path, title, header, netlist, body):
     lines = [title, f".include {header}", f".include {netlist}", body.strip(), ".end", ""]
     Path(path).write_text("\n".join(lines))
     return Path(path)
+
+
+def run_logged(command, log):
+    """Run a command, keep its output in log, and return the result and the CPU time of its children."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    Path(log).write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}exit {result.returncode}\n")
+    return result, cpu

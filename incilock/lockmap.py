@@ -5,15 +5,13 @@ import concurrent.futures
 import csv
 import math
 import re
-import resource
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 from time import process_time
 
-from incilock.benchdeck import signoff_environment
+from incilock.benchdeck import run_logged, signoff_environment
 from incilock.edges import WaveformError
 from incilock.lockrange import CENTER, GUARD_HIGH, GUARD_LOW
 from incilock.lockrange_bench import (COARSE_OPTIONS, COARSE_STEP, COARSE_TITLE, STEP, TITLE, LockRuns, lock_deck,
@@ -186,12 +184,8 @@ def run_corner(corner, folder):
     out = folder / corner
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     print(f"{corner}: {' '.join(command)}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = folder / f"{corner}.log"
-    log.write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}exit {result.returncode}\n")
+    result, cpu = run_logged(command, log)
     try:
         # Refuse a map of anything but the extracted core
         run = out / "spec" / BENCH / corner

@@ -5,13 +5,13 @@ import concurrent.futures
 import csv
 import math
 import re
-import resource
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from incilock.benchdeck import run_logged
 
 CONFIG = "signoff/incilock.toml"
 BENCH = "chain_equal"
@@ -71,12 +71,8 @@ def simulate(corner, level_db, folder):
                "--at", f"p408={tone_uw:g}u", "-j", "1", "--out", str(out)]
 
     # Time the run by its children, which are this worker's alone
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = folder / f"{total_uw:.3f}uW.log"
-    log.write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}exit {result.returncode}\n")
+    result, cpu = run_logged(command, log)
 
     # Refuse a run whose deck lost the power or whose core was not extracted
     runs = sorted((out / "spec" / BENCH).glob(f"{corner}_*/run.sp"))

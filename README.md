@@ -16,7 +16,7 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 87fd501 (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml, each ending SIGNOFF PASS), except those whose Bench names a make target.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 9744575 (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml, each ending SIGNOFF PASS), except those whose Bench names a make target.
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
@@ -26,11 +26,16 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Power of amplifier, pulse generator, ring and divider with ibias | 31.2 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
 | Lowest injection that locks, square-wave drive | 2.76 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
 | Highest injection that locks, square-wave drive | 5.67 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
+| The same, stepped to the stretch edges in 2 % steps | locked from 3.2 to 4.8 MHz | every corner | 3.2 and 4.8 MHz (stretch) | lockrange | extracted |
 | The same, 5 mismatch samples at ss_cold and ff_hot | 2.88 and 5.69 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same at the crossing with the least margin | 3.28 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same, 5 mismatch samples there | 3.43 and 7.13 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-mismatch` | extracted |
 | The same at all five crossings | 2.24 to 3.28 and 4.87 to 7.11 MHz | ss_cold_high_hv, ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-lockrange` | extracted |
-| Model's edges from the core's phase response, distance from the transistor edges | 1.3 and 3.9 % of the width | tt | at most 10 % | model | model against extracted |
-| Model's window | 2.67 to 5.73 MHz | tt | 3.6 to 4.4 MHz | model | model |
+| Holes in the lock map, 2 % steps across the whole window | none | tt, ss_cold, ff_hot | none | `make lockmap` | extracted |
+| clk_out duty cycle at 3.6 and 4.4 MHz | 49.9 to 50.4 % | tt, ss_cold | 45 to 55 % | lockrange | extracted |
+| The same at the crossings | 46.8 to 50.5 % | ss_cold_high, ff_hot_low_lv | 45 to 55 % | duty, lockrange | extracted |
+| Model's edges from the core's phase response, distance from the transistor edges | 0.9 and 4.2 % of the width | tt | at most 10 % | model | model against extracted |
+| Model's window | 2.67 to 5.73 MHz | tt | 3.6 to 4.4 MHz | phase_response | model |
 | clk_out phase noise at 10 kHz, locked (stretch) | -104.4 dBc/Hz | tt | at most -90 dBc/Hz | model | model estimate from .noise |
 | Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
 | Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
@@ -49,6 +54,8 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Clock divider logic: bench failures, unknowns after reset | 0, 0 | Icarus | 0 | clkdiv_sim | RTL |
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
 | Clock divider logic: violations after detailed routing | 0 | sky130hd | 0 | clkdiv_flow | routed layout |
+
+The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 10 kHz, and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 10.3 uW into its load at tt and 0.3 uW at ss_cold (datasheet, Power balance).
 
 The rows still open are listed with their reasons in [signoff/pending](signoff/pending). vdc is about 1.0 V at tt, but at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks at the locked corners, but the harvested supply would not serve the tag, and at ss_cold the chain locks only down to 1.5 dB under the specified reader power. The datasheet states these limits in full.
 
@@ -71,7 +78,29 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The whole of `.ci/run` in a clean clone of commit 87fd501 took 22 min 37 s on this machine's 8 cores and 143 min of CPU (8584 s of user and system time, `time bash .ci/run` with an empty HOME), against budgets of 30 min and 150 min of CPU, and ended with SIGNOFF PASS for all three configurations. `make check` runs signoff/incilock.toml with one worker a core and the two smaller configurations one after another beside it with one worker, so that no more simulations run than there are cores and one. The 14 lock-range searches (three corners, ten mismatch samples and one crossing) took 305 to 404 s of CPU each for the search itself, with 33 to 37 transients of which 22 are the coarse runs inside 3.6 to 4.4 MHz, and about 14 s more for the amplifier run that sets the drive (budget 420 s a search). Run alone at tt before this commit, a chain run took 160 s of CPU with Sparse and 157 s with KLU, and the model bench about 300 s; CI runs ten chain runs (nine and the planted injection fault) and the model bench twice (once more for its planted fault). The earlier figures are in doc/design_notes.rst (CI within its budget). Two cores were not measured for this commit; commit 5bab471, which used 189 min of CPU, finished in 96 min 31 s held to two cores with `taskset -c 0,1`.
+The whole of `.ci/run` in a clean clone of commit 9744575 took 43 min 21 s on this machine's 8 cores and 300 min of CPU (17916 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS for all three configurations. The same CI held to two cores (`taskset -c 0,1`) is not measured yet. The budgets are 30 min on 8 cores, 180 min of CPU and 100 min held to two cores, so CI is over them on this machine and the item stands in signoff/pending (ci_time).
+
+One chain_equal run at tt alone took 218 s of CPU on the same machine, the unit of the ledger below. The ledger is the CPU of every process of the 8-core run, read from /proc once a second and grouped by run folder. In CI eight simulations share the machine, and a chain_equal run took 342 to 378 s there, so CI's CPU is about 1.6 times the sum of its runs alone. `make check` runs signoff/incilock.toml with one worker a core, its model and lock-range benches first, and the two smaller configurations one after another beside it with one worker.
+
+| Bench | CPU in CI (s) | Units |
+|---|---|---|
+| lockrange, incilock.toml (3 corners, 10 samples) | 10212 | 46.8 |
+| chain_equal, chain_unequal, chain_backscatter | 3247 | 14.9 |
+| injection_drain_grounded fault (chain_equal at tt) | 239 | 1.1 |
+| lockrange, crossings.toml (ff_hot_low_lv) | 768 | 3.5 |
+| model | 602 | 2.8 |
+| phase_response and injection_resistor_long fault | 288 | 1.3 |
+| backscatter_depth | 535 | 2.5 |
+| rect_ripple | 482 | 2.2 |
+| duty (four crossings) | 405 | 1.9 |
+| ring_free and pulse_width (core and crossings) | 655 | 3.0 |
+| amp_floor, amp_loop, amp_startup | 243 | 1.1 |
+| clkdiv_sim, clkdiv_flow and their fault | 113 | 0.5 |
+| DRC, LVS, extraction, bias_mirror, divider_ratio, layout fault | 25 | 0.1 |
+| set-up, layout, pytest, signoff itself | 104 | 0.5 |
+| Total | 17916 | 82.2 |
+
+The locked rows alone take the 13 searches of incilock.toml and the nine chain runs, 62 of the 82 units. A search holds 22 coarse runs (4 ns, bypass) from 3.6 to 4.4 MHz, 11 more to 3.2 and 4.8 MHz at the three corners, and 11 to 17 runs at 1 ns near the edges.
 
 ## Layout of the repository
 
