@@ -455,5 +455,7 @@ CI on a slower machine
    342 to 378 s each, beside seven other simulations. A lock-range search took 661 to 916 s in CI
    against 305 to 404 s there. The stretch steps add 11 coarse runs at each of the three corners,
    and the duty bench four two-run benches. The model bench's fault now reruns only the 145 s
-   phase response in place of the 602 s model bench, and the model and lock-range benches start
-   first, so that the short benches fill in beside them.
+   phase response in place of the 602 s model bench. Listing the model and lock-range benches
+   first in signoff/incilock.toml did not make them start first (commit ad14703, two-core run),
+   because signoff starts the benches in the order of the rows that read them, the locked rows
+   first, so the configuration keeps its order.
