@@ -322,7 +322,9 @@ schematic otherwise.
      - Both README commands make the project's own environment in build/venv and install into
        it, and the demo writes its plot to build/chain_tt.png. ``make plots`` remakes the
        committed plots.
-     - The README's two commands, run in a fresh clone with the system Python first on the path.
+     - The README's two commands, run in a fresh clone with the system's Python 3.13 first on the
+       path: ``make demo`` in 4 min 7 s with the tracked files left alone, ``make check`` as part
+       of the two-core CI run of commit ad14703.
    * - 34
      - The locked rows alone (13 searches and 10 chain runs) cost about 160 to 212 CPU minutes on
        the slower machine after every saving then named, and the rows planned next would add 50
@@ -332,6 +334,7 @@ schematic otherwise.
        cores. The README keeps CI's CPU as a ledger by bench, in units of one chain_equal run at
        tt on the same machine, so that a new row shows its cost. The clean-clone CI of commit 9744575 took 43 min 21 s
        on 8 cores and 300 CPU minutes, 82 units of the 218 s that chain_equal takes alone at tt
-       on this machine, where eight runs at once take about 1.6 times their CPU alone. It is
-       over its budgets and listed in signoff/pending (ci_time).
+       on this machine, where eight runs at once take about 1.6 times their CPU alone. Held to
+       two cores it took 115 min 50 s and 227 CPU minutes (commit ad14703). It is over its
+       budgets and listed in signoff/pending (ci_time).
      - The README's run time and ledger, from the clean-clone CI and the two-core run.

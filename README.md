@@ -78,7 +78,7 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The whole of `.ci/run` in a clean clone of commit 9744575 took 43 min 21 s on this machine's 8 cores and 300 min of CPU (17916 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS for all three configurations. The same CI held to two cores (`taskset -c 0,1`) is not measured yet. The budgets are 30 min on 8 cores, 180 min of CPU and 100 min held to two cores, so CI is over them on this machine and the item stands in signoff/pending (ci_time).
+The whole of `.ci/run` in a clean clone of commit 9744575 took 43 min 21 s on this machine's 8 cores and 300 min of CPU (17916 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS for all three configurations. The same CI of commit ad14703, which differs from it only in the order of the benches in signoff/incilock.toml, held to two cores (`taskset -c 0,1`, the system's Python 3.13 first on the path) took 115 min 50 s and 227 min of CPU, and ended with SIGNOFF PASS for all three configurations and the same figures. The budgets are 30 min on 8 cores, 180 min of CPU and 100 min held to two cores, so CI is over them on this machine and the item stands in signoff/pending (ci_time).
 
 One chain_equal run at tt alone took 218 s of CPU on the same machine, the unit of the ledger below. The ledger is the CPU of every process of the 8-core run, read from /proc once a second and grouped by run folder. In CI eight simulations share the machine, and a chain_equal run took 342 to 378 s there, so CI's CPU is about 1.6 times the sum of its runs alone. `make check` runs signoff/incilock.toml with one worker a core and the two smaller configurations one after another beside it with one worker. signoff starts the benches in the order of the rows that read them, so the chain runs start first, then the lock-range searches and the model bench, then the benches of the project's own rows, and the faults last.
 
