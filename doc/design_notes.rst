@@ -453,9 +453,10 @@ CI on a slower machine
    37 s and 143 CPU minutes for commit 87fd501 on the machine of the previous figures. On this
    machine chain_equal at tt takes 218 s of CPU alone against 160 s there, and its runs in CI took
    342 to 378 s each, beside seven other simulations. A lock-range search took 661 to 916 s in CI
-   against 305 to 404 s there. Held to two cores (commit ad14703) the same CI took 115 min 50 s and
-   227 CPU minutes, because two runs at once take little more than their CPU alone. The stretch steps add 11 coarse runs at each of the three corners,
-   and the duty bench four two-run benches. The model bench's fault now reruns only the 145 s
+   against 305 to 404 s there. Held to two cores (commit ad14703) the same CI took 115 min 50 s,
+   but only 227 CPU minutes, because two runs at once take little more than their CPU alone. The
+   stretch steps add 11 coarse runs at each of the three corners, and the duty bench four two-run
+   benches. The model bench's fault now reruns only the 145 s
    phase response in place of the 602 s model bench. Listing the model and lock-range benches
    first in signoff/incilock.toml did not make them start first (commit ad14703, two-core run),
    because signoff starts the benches in the order of the rows that read them, the locked rows
