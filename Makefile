@@ -107,9 +107,12 @@ logic-sim: requirements
 flow: requirements
 	$(PYTHON) flow/run.py --folder build/flow
 
-# Lowest reader power at which chain_equal still locks, at each corner, into build/min_power
+# Lowest reader power at which the chain still locks, with equal tones and with the switch running, at
+# every corner and crossing, into build/min_power. CORNERS, BENCHES and JOBS select part of it, for
+# example make min-power CORNERS=tt BENCHES=chain_equal
 min-power: layout
-	$(PYTHON) -m incilock.power_sweep
+	$(PYTHON) -m incilock.power_sweep $(if $(CORNERS),--corners $(CORNERS)) $(if $(BENCHES),--benches $(BENCHES)) \
+	  $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

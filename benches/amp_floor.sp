@@ -1,5 +1,5 @@
 * amp_floor: amplifier output from a small 4 MHz input
-.param tramp=1u vdc_level=1.5 rdc=10k amp=6m fin=4meg
+.param tramp=1u vdc_level=1.5 rdc=10k amp=0.6m fin=4meg
 
 * supplies and bias
 vamp vdd_amp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -34,7 +34,7 @@ let source_amp = amp / bp_gain
 alter @vsig[sin] = [ $&vdc_level $&source_amp $&fin 0 0 0 ]
 
 * Cap the step at 0.05 ns, because 0.3 ns edges need it for 10 to 90 % times within a few percent.
-* Judge 4 to 8 us, well after the amplifier's start-up of at most 1.4 us.
+* Judge 4 to 8 us, after the amplifier's start-up of at most 3.3 us at any corner or crossing.
 tran 0.1n 8u 0 0.05n
 
 * sample pairs for crossings

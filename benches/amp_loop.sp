@@ -1,4 +1,4 @@
-* amp_loop: phase margin of the amplifier's self-bias loop
+* amp_loop: phase margin of each amplifier stage's self-bias loop
 .param tramp=1u vdc_level=1.5 rdc=10k itest=1n
 
 * supplies and bias
@@ -17,72 +17,97 @@ xbias ibias vbn vbp vdd_core 0 incilock_bias
 xpg sq pulse vbn vbp vdd_core 0 incilock_pulsegen
 
 * loop injection
-* The loop is broken at the gate end of the feedback resistor xdut.xrf. The series test
-* voltage vz of Tian's method is applied as its Norton equivalent, a current vz/R across the
-* resistor, so the cell stays whole. R is read from the DC shift that a known current across
-* it causes, because gate and capacitor leave it the only DC path. The gain stage's
-* gate-drain capacitance stays closed as a local path.
-iv xdut.out1 xdut.g dc 0 ac 0
-ii 0 xdut.g dc 0 ac 0
+* Each stage's loop is broken at the gate end of its feedback resistor xdut.xrfN. The series
+* test voltage vz of Tian's method is applied as its Norton equivalent, a current vz/R across the
+* resistor, so the cell stays whole. R is read from the DC shift that a known current across it
+* causes, because gate and coupling capacitors leave it the only DC path. The inverter's
+* gate-drain capacitance stays closed as a local path, and the other stage stays biased.
+iv1 xdut.out1 xdut.g1 dc 0 ac 0
+ii1 0 xdut.g1 dc 0 ac 0
+iv2 xdut.out2 xdut.g2 dc 0 ac 0
+ii2 0 xdut.g2 dc 0 ac 0
 
 .csparam itest={itest}
 
 .control
 set num_threads=1
-save v(xdut.g) v(xdut.out1)
+save v(xdut.g1) v(xdut.out1) v(xdut.g2) v(xdut.out2)
 
 * settle from the supply ramp
 tran 10n 12u
-let g_ramp = v(xdut.g)[length(v(xdut.g)) - 1]
-let out1_ramp = v(xdut.out1)[length(v(xdut.out1)) - 1]
 set ramp_plot = $curplot
 
 * check the operating point against the ramp
 op
-let op_error = abs(v(xdut.g) - {$ramp_plot}.g_ramp) + abs(v(xdut.out1) - {$ramp_plot}.out1_ramp)
 set op_plot = $curplot
+let n = length({$ramp_plot}.time)
+let op_error = 0
+foreach stage 1 2
+  set gate = "xdut.g$stage"
+  set drain = "xdut.out$stage"
+  let op_error = op_error + abs(v({$gate}) - {$ramp_plot}.v({$gate})[n - 1]) + abs(v({$drain}) - {$ramp_plot}.v({$drain})[n - 1])
+end
+let pm_deg = 1000
+let failed = 0
 
-* measure the resistor across the break
-alter @iv[dc] = $&itest
-op
-let rbreak = (v(xdut.g) - v(xdut.out1)) / itest
-set break_plot = $curplot
-alter @iv[dc] = 0
+foreach stage 1 2
+  set gate = "xdut.g$stage"
+  set drain = "xdut.out$stage"
+  set across = "iv$stage"
+  set into = "ii$stage"
 
-* voltage injection
-alter @iv[acmag] = 1
-ac dec 50 10 1g
-let vx_v = v(xdut.g)
-set voltage_plot = $curplot
+  * measure the resistor across the break
+  alter @{$across}[dc] = $&itest
+  op
+  let rbreak = (v({$gate}) - v({$drain})) / itest
+  set break_plot = $curplot
+  alter @{$across}[dc] = 0
 
-* current injection
-alter @iv[acmag] = 0
-alter @ii[acmag] = 1
-ac dec 50 10 1g
-let vx_i = v(xdut.g)
-let vout1_i = v(xdut.out1)
+  * voltage injection
+  alter @{$across}[acmag] = 1
+  ac dec 50 10 1g
+  let vx_v = v({$gate})
+  set voltage_plot = $curplot
+  alter @{$across}[acmag] = 0
 
-* combine the two injections (Middlebrook)
-* iy flows from the junction into the resistor, ix into the gate side.
-let vz = {$break_plot}.rbreak
-let tv = (vz - {$voltage_plot}.vx_v) / {$voltage_plot}.vx_v
-let iy = (vx_i - vout1_i) / {$break_plot}.rbreak
-let ix = 1 - iy
-let ti = iy / ix
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_deg = cph(loop) * 180 / pi
+  * current injection
+  alter @{$into}[acmag] = 1
+  ac dec 50 10 1g
+  let vx_i = v({$gate})
+  let vout_i = v({$drain})
+  alter @{$into}[acmag] = 0
 
-* find the unity-gain crossing
-let unity_hz = -1
-meas ac unity_hz when loop_mag=1 fall=1
-let ok = (unity_hz gt 0) & ({$op_plot}.op_error lt 5m)
-if ok
-  meas ac unity_phase_deg find loop_deg at=unity_hz
-  let pm_deg = 180 + unity_phase_deg
+  * combine the two injections (Middlebrook)
+  * iy flows from the junction into the resistor, ix into the gate side.
+  let vz = {$break_plot}.rbreak
+  let tv = (vz - {$voltage_plot}.vx_v) / {$voltage_plot}.vx_v
+  let iy = (vx_i - vout_i) / {$break_plot}.rbreak
+  let ix = 1 - iy
+  let ti = iy / ix
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_deg = cph(loop) * 180 / pi
+
+  * find the unity-gain crossing
+  let unity_hz = -1
+  meas ac unity_hz when loop_mag=1 fall=1
+  let ok = (unity_hz gt 0) & ({$op_plot}.op_error lt 10m)
+  if ok
+    meas ac unity_phase_deg find loop_deg at=unity_hz
+    let stage_pm = 180 + unity_phase_deg
+    let unity_mhz = unity_hz / 1e6
+    echo "pm_stage{$stage}_deg = $&stage_pm"
+    echo "unity_stage{$stage}_mhz = $&unity_mhz"
+    let {$op_plot}.pm_deg = min({$op_plot}.pm_deg, stage_pm)
+  else
+    echo "amp_loop: stage $stage has no unity-gain crossing or the operating point moved"
+    let {$op_plot}.failed = 1
+  end
+end
+
+setplot $op_plot
+if failed eq 0
   echo "pm_deg = $&pm_deg"
-else
-  echo "amp_loop: no unity-gain crossing or the operating point moved"
 end
 .endc
 .end

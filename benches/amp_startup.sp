@@ -1,4 +1,4 @@
-* amp_startup: amplifier bias settling from the supply ramp
+* amp_startup: settling of each amplifier stage's bias from the supply ramp
 .param tramp=1u vdc_level=1.5 rdc=10k tolerance=5m
 
 * supplies and bias
@@ -21,33 +21,47 @@ xpg out pulse vbn vbp vdd_core 0 incilock_pulsegen
 
 .control
 set num_threads=1
-save v(xdut.g) v(xdut.out1)
+save v(xdut.g1) v(xdut.out1) v(xdut.vs1) v(xdut.g2) v(xdut.out2)
 
 * final bias point
 op
-let g_final = v(xdut.g)
-let out1_final = v(xdut.out1)
 set op_plot = $curplot
 
 * supply ramp
 tran 2n 10u
-
-* last time either node is outside the tolerance
-let g_error = abs(v(xdut.g) - {$op_plot}.g_final)
-let out1_error = abs(v(xdut.out1) - {$op_plot}.out1_final)
-let error = 0.5 * (g_error + out1_error + abs(g_error - out1_error))
-let outside = error gt tolerance
-let settle_us = vecmax(outside * time) * 1e6
-
-* the ramp must end at the same bias, away from the rails
 let n = length(time)
-let end_error = error[n - 1]
-let out1_end = v(xdut.out1)[n - 1]
-let biased = (end_error lt tolerance) & (out1_end gt 0.25 * vsupply) & (out1_end lt 0.75 * vsupply)
-if biased
+let settle_us = 0
+let failed = 0
+
+foreach stage 1 2
+  set gate = "xdut.g$stage"
+  set drain = "xdut.out$stage"
+
+  * last time either node is outside the tolerance
+  let gate_error = abs(v({$gate}) - {$op_plot}.v({$gate}))
+  let drain_error = abs(v({$drain}) - {$op_plot}.v({$drain}))
+  let error = 0.5 * (gate_error + drain_error + abs(gate_error - drain_error))
+  let outside = error gt tolerance
+  let stage_us = vecmax(outside * time) * 1e6
+
+  * the ramp must end at the same bias, inside the stage's own supply
+  let stage_supply = vsupply
+  if $stage eq 1
+    let stage_supply = v(xdut.vs1)[n - 1]
+  end
+  let drain_end = v({$drain})[n - 1]
+  let biased = (error[n - 1] lt tolerance) & (drain_end gt 0.25 * stage_supply) & (drain_end lt 0.75 * stage_supply)
+  if biased
+    echo "settle_stage{$stage}_us = $&stage_us"
+    let settle_us = max(settle_us, stage_us)
+  else
+    echo "amp_startup: stage $stage did not reach its bias point"
+    let failed = 1
+  end
+end
+
+if failed eq 0
   echo "settle_us = $&settle_us"
-else
-  echo "amp_startup: the gain stage did not reach its bias point"
 end
 .endc
 .end

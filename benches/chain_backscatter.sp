@@ -7,11 +7,12 @@ incilock chain, backscatter switch running
 
 .control
 set num_threads=1
-save v(clk_out) v(xdut.xcore.pulse) i(vvdd) v(xdut.bs_drive)
+save v(clk_out) v(xdut.xcore.pulse) i(vvdd) v(xdut.bs_drive) v(xdut.bp)
 run
 wrdata clk_out.txt v(clk_out)
 wrdata pulse.txt v(xdut.xcore.pulse)
 wrdata supply.txt i(vvdd)
 wrdata switch.txt v(xdut.bs_drive)
+wrdata bp.txt v(xdut.bp)
 .endc
 .end

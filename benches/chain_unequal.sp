@@ -7,10 +7,11 @@ incilock chain, tones 6 dB apart
 
 .control
 set num_threads=1
-save v(clk_out) v(xdut.xcore.pulse) i(vvdd)
+save v(clk_out) v(xdut.xcore.pulse) i(vvdd) v(xdut.bp)
 run
 wrdata clk_out.txt v(clk_out)
 wrdata pulse.txt v(xdut.xcore.pulse)
 wrdata supply.txt i(vvdd)
+wrdata bp.txt v(xdut.bp)
 .endc
 .end

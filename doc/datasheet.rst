@@ -43,8 +43,13 @@ Band-pass
    A passive RC low-pass at 15 MHz and high-pass at 2.5 MHz pass the 4 MHz ripple and reject the
    carriers and the slow vdc drift.
 Amplifier
-   A self-biased inverter with a 360 kohm feedback resistor, a squaring replica and two output
-   inverters. It squares 6 mV at its input into rail-to-rail edges under 2 ns.
+   Two AC-coupled self-biased inverter stages, a squaring replica of the second stage and two
+   output inverters. Stage 1 runs in weak inversion from its own rail, fed through 330 kohm from
+   vdd so that its current follows the resistor and not the thresholds, and sets the noise
+   (62 uV rms over 2.5 to 15 MHz at tt, referred to the band-pass output). Stage 2 gives the
+   gain, 23 to 72 times from the band-pass output over the corners. The amplifier squares 0.6 mV
+   at the band-pass output into rail-to-rail edges under 2 ns, at least 8 times its noise, from
+   5.5 uA at tt.
 Bias
    An NMOS and a PMOS reference of the ring's unit current source (1 uA from ibias).
 Pulse generator

@@ -67,6 +67,41 @@ False edges in amp_floor
    printed edges and rise times that were not there. Thresholds are at vdd/2, and rise and fall
    are printed only for a clean full-swing set of edges.
 
+The notes below come from the two-stage amplifier that brought the floor from 6 mV to 0.6 mV
+(amp_floor, amp_noise, amp_loop and amp_startup, schematic amplifier with the extracted pulse
+generator as load).
+
+Noisy NMOS in the low-noise stage
+   In the kit's models an nfet gives about twice the thermal noise per uS of a pfet_01v8_lvt at
+   1 uA and 4 MHz. A 2 um nfet_01v8 in stage 1 raised the noise to 126 uV at the band-pass output.
+   Stage 1 uses short lvt devices in weak inversion with the PMOS wider, and gives 62 uV at tt.
+
+Stage 1 without a supply resistor
+   A bare inverter at gm/ID 15 to 20 sets its current from the thresholds, so it starves at
+   ss_cold and runs away at ff_hot. 330 kohm from vdd sets the current from its own drop, 1.7 uA
+   at ss_cold and 3.0 uA at ff_hot. With 0.8 pF on that rail, vs1 was 50 kohm at 4 MHz, which
+   degenerated the PMOS and left the gain to the NMOS, and 3.2 to 4 pF slowed start-up. 1.9 pF is
+   used.
+
+Bias loop crossing inside the band
+   Without a load on out1, stage 1's bias loop crossed at 5 MHz at ss_cold. A 0.1 uA diode load
+   lowers the DC gain, and the loop crosses at 1.1 to 2.2 MHz.
+
+Slow start-up of two stages
+   With 1.6 Mohm in both feedback paths settle_us reached 4.46 us at ff_hot, because the input
+   capacitor charges through stage 1's resistor while out1 sits at vs1, and stage 2 follows out1.
+   1.2 Mohm in stage 1, 0.52 pF between the stages and 1.9 pF on vs1 settle in 2.0 to 3.3 us.
+
+Stage 2 loading stage 1
+   Stage 2's feedback at 0.7 Mohm loaded out1 through its Miller resistance and cut stage 1's gain
+   from 7.6 to 4.7. Stage 2 uses 1.6 Mohm.
+
+Replica that did not trip
+   A squaring replica twice as long as stage 2 sat at 0.29 V at tt instead of its trip point. The
+   replica is a copy of stage 2. A capacitor on out2 narrowed the noise band (73 to 61 to 65 uV)
+   but cost gain at ss_cold, where stage 2 runs on 0.34 uA and sets the floor, so it was left
+   out.
+
 Ring, pulse generator and divider
 ---------------------------------
 
@@ -222,10 +257,30 @@ Coarser steps in the front-end benches
    31.19 uW. The rectifier's figures depend on the step at these sizes, so every front-end bench
    keeps its step, and CI stays over its CPU budget (signoff/pending, ci_time).
 
+   A second try at 50 ps ran 2.2 to 2.4 times faster and moved every figure by 0.3 % or less at
+   tt, but at ss_cold the ripple rose by 7 % and at ff_hot it fell by 4 %. The trapezoidal rule
+   lowers an LC tank's resonance by the factor 2 atan(w h / 2) / (w h), 0.13 % at 50 ps and 0.53 %
+   at 0.1 ns, and a tank that the MIM corner has detuned sits on the steep side of its
+   response, where a shift that small moves the rectifier's output by several percent. At 0.1 ns,
+   the chain decks' step, rect_ripple gave a switched-cycle band-pass output of 12.7 mV against
+   8.5 mV at 20 ps at ss_cold (low MIM, resonance above the tones) and a ripple 18 % low at ff_hot
+   (high MIM, below them). The front end's margins are therefore judged in rect_ripple and
+   backscatter_depth at 20 ps, and the chain runs at 0.1 ns judge lock. Shorter windows (2 to 4 us
+   in place of 3 to 7 us, or 4 to 6 us in place of 4 to 8 us) moved bp_min_mv_bs by 4.5 % and
+   depth_db by 0.04 to 0.11 dB, so the windows stay.
+
 Noise input without an AC value
    The model bench's first .noise run stopped with "noise simulation(s) aborted", because the
    input source named in the noise command had no AC value. The probe source now carries ac 1; the
    output is the summed charging current, so the input only names the gain reference.
+
+Noise plots in one ngspice library
+   The model bench's amplifier noise first read 0.0 uV, because ``setplot noise1`` chose the
+   charging-current noise run earlier in the same shared library. The bench now takes the plot
+   before the integral (``setplot previous``) and refuses a spectrum whose band and point count
+   differ from the run's. In a deck, ``alter @iv$stage[acmag]`` reads ``$stage[...]`` as a list
+   index and alters nothing (``@{$stage}`` works), and a save list drops the noise vectors, so
+   amp_noise deletes its saves after the settling run.
 
 Parameters inside .control
    .csparam does not work inside .control. It must stand in the netlist, after .tran.

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from incilock.duty import falling_edges
 from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, read_wrdata, rising_edges, window_edges
 from incilock.slips import judge
 
@@ -90,8 +91,58 @@ def check_switch(time, gate, vdd, frequency=TONE_DIFFERENCE, window=WINDOW):
     return lock.edges
 
 
+def im2_cycles(time, bp, frequency=TONE_DIFFERENCE, window=WINDOW, reference=REFERENCE):
+    """Envelope peak time and half the peak-to-peak of the band-pass output of each whole IM2 cycle in the
+    window, in V. A cycle runs from one envelope null to the next, so it holds one envelope peak."""
+    check_coverage(time, window)
+    time, bp = np.asarray(time, dtype=float), np.asarray(bp, dtype=float)
+    if bp.shape != time.shape or not np.all(np.isfinite(bp)):
+        raise WaveformError("band-pass record does not match its time axis or holds a non-finite value")
+
+    # Put the bounds half a period from the envelope peaks, which the tones' cosine phase sets at k/f
+    period = 1 / frequency
+    first = math.ceil((window[0] - reference) / period - 0.5 - 1e-6)
+    last = math.floor((window[1] - reference) / period - 0.5 + 1e-6)
+    bounds = reference + (np.arange(first, last + 1) + 0.5) * period
+    if bounds.size < 2:
+        raise WaveformError("no whole IM2 cycle in the window")
+    swings = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        span = (time >= start) & (time < stop)
+        if np.count_nonzero(span) < 2:
+            raise WaveformError(f"band-pass record holds no samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+        swings.append((bp[span].max() - bp[span].min()) / 2)
+    return bounds[:-1] + period / 2, np.array(swings)
+
+
+def bandpass_amplitude(time, bp, frequency=TONE_DIFFERENCE, window=WINDOW, reference=REFERENCE):
+    """Half the peak-to-peak of the band-pass output in each whole IM2 cycle of the window, in V."""
+    return im2_cycles(time, bp, frequency, window, reference)[1]
+
+
+def switched_amplitude(time, bp, gate_time, gate, vdd, frequency=TONE_DIFFERENCE, window=WINDOW,
+                       reference=REFERENCE):
+    """Half the peak-to-peak of the band-pass output in each whole IM2 cycle of the window whose envelope
+    peak finds the backscatter switch gate high, in V."""
+    peaks, swings = im2_cycles(time, bp, frequency, window, reference)
+    check_coverage(gate_time, window)
+
+    # Pair each gate rise with the next fall over the whole record, so a cycle at the window's start counts
+    rises = rising_edges(gate_time, gate, vdd / 2)
+    falls = falling_edges(gate_time, gate, vdd / 2)
+    closed = np.zeros(peaks.size, dtype=bool)
+    for rise in rises:
+        later = falls[falls > rise]
+        stop = later[0] if later.size else gate_time[-1]
+        closed |= (peaks >= rise) & (peaks < stop)
+    if not closed.any():
+        raise WaveformError("no IM2 cycle in the window has its envelope peak with the switch closed")
+    return swings[closed]
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Judge a chain run: injection pulses, clk_out slips and power.")
+    parser = argparse.ArgumentParser(description="Judge a chain run: injection pulses, clk_out slips, power and "
+                                                 "band-pass amplitude.")
     parser.add_argument("--backscatter", action="store_true", help="also require the switch to run with clk_out")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -106,14 +157,19 @@ def main(argv=None):
         pulses = check_pulses(time, pulse, args.vdd)
         if args.backscatter:
             print("checking that the backscatter switch runs", flush=True)
-            time, (gate,) = read_wrdata(folder / "switch.txt")
-            check_switch(time, gate, args.vdd)
+            gate_time, (gate,) = read_wrdata(folder / "switch.txt")
+            check_switch(gate_time, gate, args.vdd)
         print("judging clk_out against the tone difference", flush=True)
         time, (clock,) = read_wrdata(folder / "clk_out.txt")
         check_coverage(time)
         lock = judge(rising_edges(time, clock, args.vdd / 2), TONE_DIFFERENCE, reference=REFERENCE)
         time, (current,) = read_wrdata(folder / "supply.txt")
         power = supply_power(time, current, args.vdd)
+        print("measuring the band-pass output", flush=True)
+        time, (bp,) = read_wrdata(folder / "bp.txt")
+        swings = bandpass_amplitude(time, bp)
+        if args.backscatter:
+            switched = switched_amplitude(time, bp, gate_time, gate, args.vdd)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -121,6 +177,10 @@ def main(argv=None):
     print(f"edges = {lock.edges}")
     print(f"slips = {lock.slips}")
     print(f"core_uw = {power * 1e6:.3f}")
+    print(f"bp_mv = {swings.min() * 1e3:.3f}")
+    print(f"bp_mean_mv = {swings.mean() * 1e3:.3f}")
+    if args.backscatter:
+        print(f"bp_min_mv_bs = {switched.min() * 1e3:.3f}")
     return 0
 
 

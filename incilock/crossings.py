@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/crossings.toml"
-BENCHES = ["ring_free", "pulse_width", "amp_loop", "amp_startup", "amp_floor", "rect_ripple", "backscatter_depth"]
+BENCHES = ["ring_free", "pulse_width", "amp_loop", "amp_startup", "amp_floor", "amp_noise", "rect_ripple", "backscatter_depth"]
 CORNERS = ["ss_cold_high", "ss_cold_high_hv", "ff_hot_low", "ff_hot_low_lv", "ff_hot_lv"]
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 

@@ -39,6 +39,11 @@ COARSE_STEP = 4e-9
 COARSE_OPTIONS = "bypass=1"
 COARSE_TITLE = "lockrange core drive, coarse"
 
+# Bisect each edge to the 40 kHz of the steps inside the specification. The edges lie 0.6 MHz and
+# more outside it, and 10 kHz took two to four more 1 ns runs a search on the windows of
+# tests/test_lockrange.py.
+EDGE_RESOLUTION = 40e3
+
 # Free-running ring with the drive held low
 FREE_STOP = 5e-6
 FREE_WINDOW = (2.5e-6, 5e-6)
@@ -300,7 +305,8 @@ def main(argv=None):
         else:
             print(f"stretch steps: none, {f'sample {sample}' if sample else 'no stretch row'}", flush=True)
         edges = search(runs.locks, free_running, report=lambda line: print(line, flush=True),
-                       coarse=coarse_runs.locks if coarse_runs else None, stretch=stretch)
+                       coarse=coarse_runs.locks if coarse_runs else None, stretch=stretch,
+                       resolution=EDGE_RESOLUTION, bracket_step=EDGE_RESOLUTION)
     except (SearchError, SimulationError, WaveformError) as error:
         print(f"error: {error}", flush=True)
         return 1

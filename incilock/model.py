@@ -393,6 +393,45 @@ def locked_phase_noise_dbc(offset, f0, f_inj, response, s_y):
     return _clock_dbc(free * shaping)
 
 
+def injection_phase_noise_dbc(offset, f0, f_inj, response, edge_jitter):
+    """L(f) of clk_out in dBc/Hz at `offset` Hz from white timing jitter on the injection pulses.
+
+    Each pulse arrives edge_jitter seconds rms off its grid, independently of the others, so the
+    injection carries white phase noise S_inj = 2 (2 pi f_inj sigma)^2 / f_inj in rad^2/Hz. The
+    locked ring follows it through the map's low-pass, (1 - lambda)^2 / |1 - lambda z^-1|^2."""
+    f_inj = _positive("f_inj", f_inj)
+    try:
+        sigma = float(edge_jitter)
+    except (TypeError, ValueError):
+        raise ModelError(f"edge jitter {edge_jitter!r} is not a number") from None
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise ModelError(f"edge jitter {sigma!r} must be finite and positive")
+    _, contraction = fixed_point(f0, f_inj, response)
+    try:
+        offset = np.asarray(offset, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"offset {offset!r} is not a number") from None
+    if not (np.all(np.isfinite(offset)) and np.all(offset > 0)):
+        raise ModelError("offsets must be finite and positive")
+    if np.any(offset > f_inj / 2):
+        raise ModelError(f"offsets must stay at or below f_inj / 2, {f_inj / 2 / 1e6:g} MHz")
+
+    injected = 2 * (2 * np.pi * f_inj * sigma) ** 2 / f_inj
+    sine = np.sin(np.pi * offset / f_inj) ** 2
+    tracking = (1 - contraction) ** 2 / ((1 - contraction) ** 2 + 4 * contraction * sine)
+    return _clock_dbc(injected * tracking)
+
+
+def power_sum_dbc(*levels):
+    """Sum of uncorrelated noise levels given in dB."""
+    if not levels:
+        raise ModelError("no level to sum")
+    values = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ModelError("levels must be finite")
+    return float(10 * np.log10(np.sum(10 ** (values / 10))))
+
+
 def period_jitter(s_y_white, f0):
     """Period jitter in seconds of white frequency noise, sigma_T = sqrt(S_y T / 2) with T = 1/f0.
 

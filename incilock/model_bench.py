@@ -39,6 +39,17 @@ NOISE_START, NOISE_STOP = 1e3, 100e6
 WHITE_OFFSET = 1e6
 PN_OFFSET = 10e3
 
+# Amplifier noise: the band and source of amp_noise, read at the node that feeds the squaring replica
+AMP_BAND = (2.5e6, 15e6)
+AMP_SOURCE = 10e3
+AMP_NOISE_NODE = "xamp.out2"
+
+# Band-pass amplitude at the specification's reader power, switch open, read over the last four
+# IM2 cycles of a 3 us run; vdc settles with about 0.2 us
+FRONT_STOP = 3e-6
+FRONT_WINDOW = (2e-6, 3e-6)
+FRONT_STEP = 50e-12
+
 
 def core_netlist(env):
     """The core as the lock-range bench drives it, with its blocks at the top level so that osc is reachable."""
@@ -216,6 +227,65 @@ def charging_noise(env, folder, node):
     return unit, frequency, fractional
 
 
+def amplifier_noise(env, folder):
+    """Band-pass and amplifier noise over AMP_BAND referred to the band-pass output, in V rms, by .noise."""
+    body = f"""
+* KLU breaks .noise
+.option sparse
+vvdd vdd 0 {env["vdd"]}
+vsig src 0 dc 1.5 ac 1
+rsource src vdc {AMP_SOURCE:g}
+xbandpass vdc bp 0 incilock_bandpass
+xamp bp sq vdd 0 incilock_amp
+iibias vdd ibias 1u
+xbias ibias vbn vbp vdd 0 incilock_bias
+xpulsegen sq pulse vbn vbp vdd 0 incilock_pulsegen
+"""
+    session = Session(open(folder / "amp_noise.log", "w"))
+    session.load(write_deck(folder / "amp_noise.sp", "model amplifier noise", env["header"], env["netlist"], body))
+    session.command("op")
+    session.command(f"ac lin 1 {TONE:g} {TONE:g}")
+    session.command(f"let amp_gain = mag(v({AMP_NOISE_NODE})) / mag(v(bp))")
+    gain = float(session.vector("amp_gain")[0])
+    session.command(f"noise v({AMP_NOISE_NODE}) vsig lin 251 {AMP_BAND[0]:g} {AMP_BAND[1]:g}")
+
+    # The shared library keeps every earlier noise plot, so take the spectrum just before the integral
+    session.command("setplot previous")
+    frequency = session.vector("frequency")
+    density = session.vector("onoise_spectrum")
+    if frequency.size != 251 or not np.allclose(frequency[[0, -1]], AMP_BAND):
+        raise SimulationError("the amplifier noise spectrum read is not the one just run")
+    if not (gain > 1 and np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise SimulationError(f"the amplifier noise is not usable (gain {gain:g} to {AMP_NOISE_NODE})")
+    power = np.sum(0.5 * (density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency))
+    return float(np.sqrt(power)) / gain
+
+
+def front_end_amplitude(env, folder):
+    """The band-pass output's 4 MHz amplitude at the specification's reader power, switch open, in V."""
+    body = f"""
+.include {ROOT / "benches" / "reader_link.spice"}
+xlink rf_p rf_n reader_link
+xrect rf_p rf_n vdc 0 incilock_rectifier
+xswitch rf_p rf_n 0 0 incilock_backscatter
+rload vdc 0 100k
+cext vdc 0 1p
+xbandpass vdc bp 0 incilock_bandpass
+vvdd vdd 0 pwl(0 0 1u {env["vdd"]})
+xamp bp sq vdd 0 incilock_amp
+.save v(bp)
+.tran 0.1n {FRONT_STOP:g} 0 {FRONT_STEP:g}
+"""
+    session = Session(open(folder / "front.log", "w"))
+    session.load(write_deck(folder / "front.sp", "model front end", env["header"], env["netlist"], body))
+    session.command("run")
+    time, bp = session.vector("time"), session.vector("v(bp)")
+    inside = (time >= FRONT_WINDOW[0]) & (time <= FRONT_WINDOW[1])
+    if time[-1] < FRONT_WINDOW[1] * (1 - 1e-9) or np.count_nonzero(inside) < 100:
+        raise WaveformError("the front-end run does not cover its window")
+    return float(np.ptp(bp[inside]) / 2)
+
+
 def transistor_edge(locks, start, sign, report):
     """The last frequency that locks from both starts, found from a start next to the edge."""
     probe = round(start / RESOLUTION) * RESOLUTION
@@ -317,6 +387,13 @@ def model_bench(env, started):
         # Noise of the charging currents at the stage node's centre
         unit, frequency, fractional = charging_noise(env, folder, window.node)
         print(f"charging current {unit * 1e6:.3f} uA a source", flush=True)
+
+        # Amplifier noise and the band-pass amplitude that it rides on
+        amp_noise = amplifier_noise(env, folder)
+        amplitude = front_end_amplitude(env, folder)
+        edge_jitter = amp_noise / (2 * np.pi * TONE * amplitude)
+        print(f"amplifier noise {amp_noise * 1e6:.1f} uV rms at the band-pass output, band-pass amplitude "
+              f"{amplitude * 1e3:.1f} mV, {edge_jitter * 1e12:.1f} ps rms a pulse", flush=True)
     except (SimulationError, WaveformError, model.ModelError) as error:
         print(f"error: {error}", flush=True)
         return 1
@@ -330,7 +407,9 @@ def model_bench(env, started):
         if window.low < TONE < window.high:
             anchor, _ = model.fixed_point(f0, TONE, measured)
             lock = model.lock_time(f0, TONE, measured, (anchor + 0.5) % 1.0)
-            noise = model.locked_phase_noise_dbc(PN_OFFSET, f0, TONE, measured, s_y)
+            ring_noise = model.locked_phase_noise_dbc(PN_OFFSET, f0, TONE, measured, s_y)
+            amp_pn = model.injection_phase_noise_dbc(PN_OFFSET, f0, TONE, measured, edge_jitter)
+            noise = model.power_sum_dbc(ring_noise, amp_pn)
         else:
             print(f"the model does not lock at {TONE / 1e6:g} MHz, so it gives no lock time and no locked "
                   "phase noise", flush=True)
@@ -370,10 +449,16 @@ def model_bench(env, started):
                "transistor_high_mhz": f"{measured_high / 1e6:.4f}",
                "low_edge_error_pct": f"{abs(window.low - measured_low) / width * 100:.2f}",
                "high_edge_error_pct": f"{abs(window.high - measured_high) / width * 100:.2f}",
-               "jitter_ps": f"{jitter * 1e12:.2f}"}
+               "jitter_ps": f"{jitter * 1e12:.2f}",
+               "amp_noise_uv": f"{amp_noise * 1e6:.1f}",
+               "bp_amplitude_mv": f"{amplitude * 1e3:.2f}",
+               "amp_jitter_ps": f"{edge_jitter * 1e12:.2f}"}
     if lock is not None:
         figures["lock_time_us"] = f"{lock.time * 1e6:.3f}"
-        print("pn_10k_dbc is an estimate from .noise of the charging currents, not a periodic noise analysis")
+        print("pn_10k_dbc is an estimate from .noise of the charging currents and of the amplifier, not a "
+              "periodic noise analysis")
+        figures["pn_ring_10k_dbc"] = f"{ring_noise:.1f}"
+        figures["pn_amp_10k_dbc"] = f"{amp_pn:.1f}"
         figures["pn_10k_dbc"] = f"{noise:.1f}"
     print_figures({**figures, "unsettled_phases": window.left_out, "runs": window.runs + runs.count,
                    "model_s": f"{process_time() - started:.1f}"})

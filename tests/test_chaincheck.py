@@ -1,11 +1,16 @@
 """Chain lock check"""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from incilock.chaincheck import check_pulses, check_switch, main, supply_power
+from incilock.chaincheck import (bandpass_amplitude, check_pulses, check_switch, main, supply_power,
+                                 switched_amplitude)
 from incilock.edges import WaveformError
 
+CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 TIME = np.arange(0, 16.3e-6, 0.5e-9)
 
@@ -92,13 +97,112 @@ def write(path, *vectors):
     np.savetxt(path, np.column_stack([column for vector in vectors for column in (TIME, vector)]))
 
 
+def ripple(first, second, offset=0.6):
+    """4 MHz band-pass output about offset, peaking at k x 250 ns, of amplitude first in the IM2 cycles centred
+    before 12 us and second after. A cycle runs from one envelope null to the next."""
+    centre = np.round(TIME * 4e6) / 4e6
+    return offset + np.where(centre < 12e-6, first, second) * np.cos(2 * np.pi * 4e6 * TIME)
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, 10e-3), (10e-3, 20e-3)])
+def test_bandpass_amplitude_of_a_known_ripple(first, second):
+    swings = bandpass_amplitude(TIME, ripple(first, second))
+    print(f"ripple of {first * 1e3:g} then {second * 1e3:g} mV: smallest {swings.min() * 1e3:.3f} mV, "
+          f"mean {swings.mean() * 1e3:.3f} mV over {swings.size} cycles")
+    assert swings.size == 31
+    assert swings.min() == pytest.approx(10e-3, rel=1e-3)
+    assert swings.mean() == pytest.approx((15 * first + 16 * second) / 31, rel=1e-3)
+
+
+def test_bandpass_amplitude_refuses_a_non_finite_value():
+    value = ripple(10e-3, 10e-3)
+    value[20000] = np.nan
+    with pytest.raises(WaveformError, match="non-finite"):
+        bandpass_amplitude(TIME, value)
+
+
+def test_bandpass_amplitude_refuses_a_short_record():
+    inside = TIME < 12e-6
+    with pytest.raises(WaveformError, match="covers"):
+        bandpass_amplitude(TIME[inside], ripple(10e-3, 10e-3)[inside])
+
+
+def gate(delay=-100e-9):
+    """Switch gate at 2 MHz, high for 250 ns from delay after each k x 500 ns."""
+    return np.where(np.mod(TIME - delay, 0.5e-6) < 0.25e-6, VDD, 0.0)
+
+
+def switched_ripple(first, second, open_amplitude=20e-3, offset=0.6):
+    """4 MHz band-pass output peaking at k x 250 ns, of open_amplitude in the cycles centred on odd k and, in
+    those centred on even k, where gate() is high, of amplitude first before 12 us and second after."""
+    centre = np.round(TIME * 4e6) / 4e6
+    closed = np.mod(np.round(TIME * 4e6), 2) == 0
+    amplitude = np.where(closed, np.where(centre < 12e-6, first, second), open_amplitude)
+    return offset + amplitude * np.cos(2 * np.pi * 4e6 * TIME)
+
+
+@pytest.mark.parametrize("first, second", [(6e-3, 9e-3), (9e-3, 6e-3)])
+def test_switched_amplitude_of_a_known_ripple(first, second):
+    swings = switched_amplitude(TIME, switched_ripple(first, second), TIME, gate(), VDD)
+    print(f"switched cycles of {first * 1e3:g} then {second * 1e3:g} mV: smallest {swings.min() * 1e3:.3f} mV "
+          f"over {swings.size} cycles")
+    assert swings.size == 15
+    assert swings.min() == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_switched_amplitude_follows_the_gate_high_half():
+    swings = switched_amplitude(TIME, switched_ripple(6e-3, 6e-3), TIME, VDD - gate(), VDD)
+    print(f"gate inverted: smallest {swings.min() * 1e3:.3f} mV, the open cycles")
+    assert swings.size == 16
+    assert swings.min() == pytest.approx(20e-3, rel=1e-3)
+
+
+def test_switched_amplitude_without_a_switched_cycle_fails():
+    with pytest.raises(WaveformError, match="switch closed"):
+        switched_amplitude(TIME, ripple(10e-3, 10e-3), TIME, np.zeros_like(TIME), VDD)
+
+
+def locked_records(folder, bp=None):
+    write(folder / "pulse.txt", pulses())
+    write(folder / "clk_out.txt", clock())
+    write(folder / "supply.txt", np.full_like(TIME, -12e-6))
+    if bp is not None:
+        write(folder / "bp.txt", bp)
+
+
 def test_locked_run_prints_figures(tmp_path, capsys):
-    write(tmp_path / "pulse.txt", pulses())
-    write(tmp_path / "clk_out.txt", np.where(np.mod(TIME, 0.5e-6) < 0.25e-6, VDD, 0.0))
-    write(tmp_path / "supply.txt", np.full_like(TIME, -12e-6))
+    locked_records(tmp_path, ripple(20e-3, 10e-3))
     assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
     out = capsys.readouterr().out
     assert "slips = 0" in out and "core_uw = 21.600" in out
+    assert "bp_mv = 10.000" in out and "bp_mean_mv = 14.839" in out
+    assert "bp_min_mv_bs" not in out
+
+
+def test_backscatter_run_prints_the_switched_amplitude(tmp_path, capsys):
+    locked_records(tmp_path, switched_ripple(9e-3, 6e-3))
+    write(tmp_path / "switch.txt", gate())
+    assert main(["--folder", str(tmp_path), "--vdd", str(VDD), "--backscatter"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "slips = 0" in out and "bp_mv = 6.000" in out and "bp_min_mv_bs = 6.000" in out
+
+
+def test_run_without_a_bandpass_record_fails(tmp_path, capsys):
+    locked_records(tmp_path)
+    assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
+    captured = capsys.readouterr()
+    assert "bp.txt: no such file" in captured.err and "slips" not in captured.out
+
+
+@pytest.mark.parametrize("name", ["bp_truncated_line.txt", "garbled_record.txt", "empty_record.txt"])
+def test_run_with_a_garbled_bandpass_record_fails(tmp_path, capsys, name):
+    locked_records(tmp_path)
+    shutil.copy(CASES / name, tmp_path / "bp.txt")
+    assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 1
+    captured = capsys.readouterr()
+    print(f"{name}: {captured.err.strip()}")
+    assert "bp.txt" in captured.err and "slips" not in captured.out
 
 
 def test_run_with_a_dead_amplifier_prints_no_slips(tmp_path, capsys):
@@ -126,6 +230,7 @@ def test_free_running_clk_out_prints_slips(tmp_path, capsys):
     write(tmp_path / "pulse.txt", pulses())
     write(tmp_path / "clk_out.txt", np.where(np.mod(TIME - 8.01e-6, 1 / 2.02e6) < 0.5 / 2.02e6, VDD, 0.0))
     write(tmp_path / "supply.txt", np.full_like(TIME, -12e-6))
+    write(tmp_path / "bp.txt", ripple(10e-3, 10e-3))
     assert main(["--folder", str(tmp_path), "--vdd", str(VDD)]) == 0
     out = capsys.readouterr().out
     print(f"2.02 MHz clk_out against the 4 MHz tone difference:\n{out}")

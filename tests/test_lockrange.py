@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from incilock.lockrange import COARSE_MARGIN, HIGH_FROM_LOW, PREDICTED_LOW, STRETCH, SearchError, search
+from incilock.lockrange_bench import EDGE_RESOLUTION
 
 CASES = Path(__file__).parent / "cases"
 FREE_RUNNING = 4.35e6
@@ -338,3 +339,23 @@ def test_stretch_settings_out_of_bounds_are_refused(settings):
     print(f"settings {settings} must be refused")
     with pytest.raises(ValueError):
         search(window(3.0e6, 6.0e6), FREE_RUNNING, report=quiet, **settings)
+
+
+@pytest.mark.parametrize("free_running, low_offset, high_offset", [(3.56e6, 60e3, 40e3), (3.73e6, 20e3, -10e3),
+                                                                   (3.86e6, -50e3, 50e3), (4.53e6, 10e3, -50e3)])
+def test_edges_at_the_bench_resolution(free_running, low_offset, high_offset):
+    low = round(free_running * PREDICTED_LOW + low_offset, -3)
+    offset, slope = HIGH_FROM_LOW
+    high = round(free_running * offset + slope * low + high_offset, -3)
+    settings = dict(report=quiet, coarse=window(low, high), stretch=None)
+    fine = search(window(low, high), free_running, **settings)
+    edges = search(window(low, high), free_running, resolution=EDGE_RESOLUTION, bracket_step=EDGE_RESOLUTION,
+                   **settings)
+    print(f"f0 {free_running / 1e6:g} MHz: {len(edges.runs)} fine runs at {EDGE_RESOLUTION / 1e3:g} kHz, "
+          f"{len(fine.runs)} at 10 kHz, edges {edges.low / 1e6:.4f} and {edges.high / 1e6:.4f} MHz")
+    assert low <= edges.low <= low + EDGE_RESOLUTION and high - EDGE_RESOLUTION <= edges.high <= high
+    for edge, sign in ((edges.low, -1), (edges.high, +1)):
+        assert (edge, False, True) in edges.runs and (edge, True, True) in edges.runs
+        assert any(not locked and 0 < sign * (frequency - edge) <= EDGE_RESOLUTION
+                   for frequency, _, locked in edges.runs)
+    assert len(edges.runs) < len(fine.runs)

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from incilock import model_bench
-from incilock.model import (ModelError, PhaseResponse, fixed_point, free_phase_noise_dbc, lock_edges, lock_time,
-                            locks, phase_errors,
-                            locked_phase_noise_dbc, period_jitter)
+from incilock.model import (ModelError, PhaseResponse, fixed_point, free_phase_noise_dbc, injection_phase_noise_dbc,
+                            lock_edges, lock_time, locked_phase_noise_dbc, locks, period_jitter, phase_errors,
+                            power_sum_dbc)
 from incilock.model_bench import window_figures
 
 CASES = Path(__file__).parent / "cases"
@@ -283,3 +283,40 @@ def test_bench_outside_signoff_is_an_error(argv, monkeypatch):
     print(f"model bench {argv} with no signoff environment")
     with pytest.raises(SystemExit, match="SIGNOFF_"):
         model_bench.main(argv)
+
+
+def test_injection_jitter_passes_at_low_offsets():
+    response = sawtooth(0.3)
+    sigma = 100e-12
+    closed = 10 * math.log10(2 * (2 * math.pi * 4e6 * sigma) ** 2 / 4e6 / 2 / 4)
+    found = injection_phase_noise_dbc(10.0, F0, 4e6, response, sigma)
+    doubled = injection_phase_noise_dbc(10.0, F0, 4e6, response, 2 * sigma)
+    print(f"100 ps a pulse: {found:.3f} dBc/Hz at 10 Hz, closed form {closed:.3f}, 200 ps {doubled:.3f}")
+    assert found == pytest.approx(closed, abs=1e-3)
+    assert doubled - found == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_injection_jitter_is_filtered_near_half_the_tone():
+    response = sawtooth(0.3)
+    _, contraction = fixed_point(F0, 4e6, response)
+    low, high = injection_phase_noise_dbc(np.array([1e3, 2e6]), F0, 4e6, response, 100e-12)
+    expected = 10 * math.log10((1 - contraction) ** 2 / ((1 - contraction) ** 2 + 4 * contraction))
+    print(f"lambda {contraction:.3f}: {low:.2f} dBc/Hz at 1 kHz, {high:.2f} at 2 MHz")
+    assert high - low == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("jitter, message", [(0.0, "edge jitter"), (float("nan"), "edge jitter"),
+                                             ("fast", "edge jitter")])
+def test_bad_injection_jitter_is_an_error(jitter, message):
+    with pytest.raises(ModelError, match=message):
+        injection_phase_noise_dbc(1e4, F0, 4e6, sawtooth(0.3), jitter)
+    with pytest.raises(ModelError, match="f_inj / 2"):
+        injection_phase_noise_dbc(2.5e6, F0, 4e6, sawtooth(0.3), 1e-10)
+
+
+def test_power_sum_of_levels():
+    assert power_sum_dbc(-100.0, -100.0) == pytest.approx(-100 + 10 * math.log10(2))
+    assert power_sum_dbc(-120.0, -100.0) == pytest.approx(power_sum_dbc(-100.0, -120.0))
+    assert -100.0 < power_sum_dbc(-120.0, -100.0) < -99.9
+    with pytest.raises(ModelError):
+        power_sum_dbc()
