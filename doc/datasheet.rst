@@ -218,7 +218,9 @@ Results
 -------
 
 Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit
-9744575, unless the Run column names a make target. The Kind column says whether it comes from
+9744575, unless the Run column names a make target. The amplifier's rows and the band-pass
+output come from the clean-clone CI of commit bfd21cb, which brought the two-stage amplifier and
+did not end green (README, Run time); the other rows were not updated from it. The Kind column says whether it comes from
 the model, the schematic or the extracted layout.
 
 The lock-range search steps outwards from 4 MHz in 40 kHz steps to 3.6 and 4.4 MHz, and at tt,
@@ -359,32 +361,38 @@ corners.
      - 0, match
      - signoff/core.toml
      - layout
-   * - Amplifier bias loop phase margin
-     - 69.7 deg
+   * - Amplifier bias loop phase margin, each stage
+     - 74.5 deg
      - ff_hot
      - at least 60 deg
      - amp_loop
      - schematic
-   * - Amplifier settling from the supply ramp
-     - 1.33 us
+   * - Amplifier settling from the supply ramp, each stage
+     - 2.96 us
      - ff_hot
      - at most 4 us
      - amp_startup
      - schematic
-   * - Amplifier edges from 6 mV at its input
-     - 16 of 16, rise 1.79 ns
+   * - Amplifier edges from 0.6 mV at the band-pass output, and in 5 mismatch samples
+     - 16 of 16, rise 1.45 ns (1.66 ns in the samples)
      - ss_cold
      - 16, at most 2 ns
      - amp_floor
      - schematic, extracted load
+   * - amp_floor's drive over the noise from 2.5 to 15 MHz at the band-pass output
+     - 9.08 (8.05 at ff_hot_low_lv)
+     - ss_cold
+     - at least 8
+     - amp_noise
+     - schematic
    * - Amplifier supply current
-     - 4.22 uA
+     - 5.51 uA
      - tt
      - at most 6 uA
      - amp_floor
      - schematic
    * - Band-pass output in switched backscatter cycles
-     - 8.5 mV
+     - 9.19 mV
      - ss_cold
      - at least 6 mV
      - rect_ripple
@@ -514,12 +522,20 @@ drain currents. The estimate rests on these assumptions.
   by -i / (6 I) of itself, and S_y(f) = S_i,sum(f) / (6 I)^2. This holds for offsets well below
   f0.
 * The bias lines' own noise moves all sources together and is included. The detector, the
-  switches, the pulse generator and the reader's tone are taken as noiseless.
+  switches, the pulse generator and the reader's tone are taken as noiseless, and so is the
+  rectifier apart from its 10 kohm stand-in.
 * Locked, the map filters the ring's phase increments by
   abs(1 - z^-1)^2 / abs(1 - lambda z^-1)^2 with z = exp(j 2 pi f / f_inj), where lambda is one
   plus the slope of Delta at the locked phase. clk_out is 6 dB below the ring.
 * The period jitter is sqrt(S_y T / 2) with S_y read at 1 MHz, where the spectrum is close to
   white.
+* The amplifier's noise (a .noise run of the band-pass and amplifier through 10 kohm, integrated
+  over 2.5 to 15 MHz at the node that feeds the squaring replica and referred to the band-pass
+  output) moves each injection pulse by sigma_t = v_n / (2 pi f A), where A is the band-pass
+  amplitude from a 3 us run of the front end at 150 uW with the switch open. The pulses are
+  taken as independent, so the injection carries white phase noise of 2 (2 pi f sigma_t)^2 / f
+  in rad^2/Hz, which the locked ring follows through (1 - lambda)^2 / abs(1 - lambda z^-1)^2.
+  It adds to the ring's own noise in power.
 
 .. image:: phase_noise.png
    :alt: Estimated phase noise of clk_out, free-running and locked
@@ -569,44 +585,85 @@ Known limits
 * vdc sags at the MIM corners. vdc is about 1.0 V at tt but 0.17 V at ss_cold and 0.32 V at
   ff_hot (rect_ripple, schematic), because the MIM corner detunes the coil's tank by about 6 %
   while the link keeps its tt match. The clock still locks at every corner, but the harvested
-  supply would not serve the tag there. At the crossing ss_cold_high vdc is 0.05 V, the
-  band-pass output in switched backscatter cycles is 2.5 mV against the amplifier's 6 mV floor,
-  and chain_backscatter gives 33 pulses where 32 are expected.
+  supply would not serve the tag there. At the crossing ss_cold_high vdc is 0.05 V and the
+  band-pass output in switched backscatter cycles is 2.5 mV. That is four times the amplifier's
+  0.6 mV floor, yet chain_backscatter misses injection pulses in 10 of 32 periods there, while
+  it locks at ss_cold_high_hv with 1.43 mV. The floor is shown with a steady sine, and the
+  switched ripple alternates large and small cycles.
 * At the slow, cold crossings with high passives, a 4.4 MHz drive makes the ring alternate its
   periods (by 27 to 32 ns, ``duty`` bench), which the divider turns into a clk_out duty cycle of
   46.8 to 47.2 %, while clk_out's rising edges stay on the grid. Which half of clk_out gets the
   short period depends on the divider's state when the orbit settles, so a run with another
   solver gave the mirror figure, 53.3 %.
 * At ff, 80 C and 1.62 V the backscatter switch changes the input power by 2.64 to 2.74 dB against
-  3 dB (``make crossings``). A stronger switch would cut the band-pass output at ss_cold under the
-  amplifier's floor.
-* The lowest total reader power that still locks chain_equal (``make min-power``, extracted core,
-  schematic front end, both tones equal, bisected to 0.375 dB) is:
+  3 dB (``make crossings``), because its gate swings only to 1.62 V. It is to be resized together
+  with a rectifier of wider devices, which loads the tank more.
+* Sensitivity. ``make min-power`` (extracted core, schematic front end) starts 3 dB under the
+  specified 150 uW, steps down 3 dB at a time and bisects to 1 dB, with equal tones
+  (chain_equal) and with the switch running (chain_backscatter). For this design it was run at
+  tt, ss_cold, ff_hot and ss_cold_high_hv and stopped after its first level, 75.2 uW
+  (-11.2 dBm), so the lowest locking powers are not found yet and the other four crossings were
+  not run. The band-pass amplitude is the smallest half peak-to-peak over the window's IM2
+  cycles (the switched cycles with the switch running), and the noise floor is 8 times the
+  amplifier's noise from amp_noise at the same corner.
 
   .. list-table::
      :header-rows: 1
-     :widths: 20 30 30 20
+     :widths: 18 18 30 17 17
 
      * - Corner
-       - Lowest power that locks
-       - Highest power that fails
-       - Margin below 150 uW
+       - Drive
+       - At 75.2 uW (-11.2 dBm)
+       - Band-pass amplitude
+       - Noise floor
      * - tt
-       - 37.7 uW (-14.2 dBm)
-       - 34.6 uW
-       - 6.0 dB
+       - equal tones
+       - locks
+       - 29.86 mV
+       - 0.50 mV
+     * - tt
+       - switch running
+       - misses (15 of 32 periods without a pulse)
+       -
+       - 0.50 mV
      * - ss_cold
-       - 106.2 uW (-9.7 dBm)
-       - 97.4 uW
-       - 1.5 dB
+       - equal tones
+       - locks
+       - 0.91 mV
+       - 0.53 mV
+     * - ss_cold
+       - switch running
+       - misses (14 of 32 periods without a pulse)
+       -
+       - 0.53 mV
      * - ff_hot
-       - 0.84 uW (-30.7 dBm)
-       - 0.77 uW
-       - 22.5 dB
+       - equal tones
+       - locks
+       - 4.20 mV
+       - 0.50 mV
+     * - ff_hot
+       - switch running
+       - locks
+       - 1.97 mV
+       - 0.50 mV
+     * - ss_cold_high_hv
+       - equal tones
+       - locks, noise-limited
+       - 0.10 mV
+       - 0.41 mV
+     * - ss_cold_high_hv
+       - switch running
+       - misses (the switch gate slipped once against clk_out)
+       -
+       - 0.41 mV
 
-  Every failing run ended with no injection pulse in the window, so the amplifier's floor, not
-  the ring, sets the limit. The transients carry no noise, so the ff_hot figure is likely
-  optimistic.
+  With equal tones the chain locks 3 dB under the specified power at the four corners run, one
+  of them under the noise floor. With the switch running it misses at tt, ss_cold and
+  ss_cold_high_hv, so the 3 dB margin holds only at ff_hot. At 150 uW the same bench locks at
+  tt, ss_cold and ff_hot with 12.9 mV or more in the switched cycles, and at ss_cold_high_hv. The chain decks' 0.1 ns step shifts
+  the tank's resonance by 0.53 %, which moves the rectifier's output by tens of percent at the
+  MIM corners (design notes, Coarser steps in the front-end benches), so these figures carry that
+  error as well.
 * The ring's three unit sources are drawn in one row as dummy, 1, 2, 3, dummy, not as a true
   common centroid, so a linear gradient cancels in f0 to first order but not stage by stage.
 * sel of the clock divider must be synchronous to clk.

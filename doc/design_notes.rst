@@ -41,6 +41,26 @@ Rectifier collapse at ss_cold and ff_hot (open)
    0.30 V and cost 0.23 V at tt, so it was taken out. The fix needs a tank whose tuning moves less
    with the MIM corner or a lower loaded Q.
 
+   Scratch variants of the rectifier with wider devices (nfet_01v8_lvt 24 to 48 um at L 0.5 to
+   1 um, PMOS twice as wide) and coupling capacitors of 20 to 72 um a side, each with C_R and the
+   link retuned at tt, gave vdc of 1.3 to 1.8 V at tt and 0.6 to 1.0 V at ss_cold_high, ss_cold and
+   ff_hot, because the wider devices conduct at a lower input swing and take a larger share of the
+   tank's capacitance. Two things keep them out of the cells so far. The rectifier's input
+   resistance falls to about 3 kohm, so the 0.42/0.18 um switch gave only 1.5 dB at tt, and the
+   peak-to-peak ripple fell to 33 to 40 % of the higher vdc at tt against the 40 % row (39.7 % with
+   the smallest coupling capacitors). The switch must be resized with them.
+
+Switched cycles that the floor's sine does not cover
+   With the two-stage amplifier, chain_backscatter at ss, 1.62 V, -20 C with high passives missed
+   pulses in 10 of 32 reference periods, although rect_ripple gives 2.5 mV in the switched cycles
+   there against a floor of 0.6 mV, and the same chain locked at 1.98 V with 1.43 mV. amp_floor
+   drives a steady sine, while the switched ripple alternates a large and a small cycle. A likely
+   cause, not yet shown by a run, is that the large cycle shifts the AC-coupled stages' bias
+   before the small one arrives. ``make min-power`` at 75.2 uW, 3 dB under the specified power,
+   found the same with the switch running at tt, ss_cold and ss_cold_high_hv, while chain_equal
+   locked at all four corners run. The floor must be shown with the switched waveform as well
+   (open, signoff/pending).
+
 Amplifier
 ---------
 
@@ -273,6 +293,13 @@ Noise input without an AC value
    The model bench's first .noise run stopped with "noise simulation(s) aborted", because the
    input source named in the noise command had no AC value. The probe source now carries ac 1; the
    output is the summed charging current, so the input only names the gain reference.
+
+Searches stopped by the time-out
+   In the CI of commit bfd21cb, run while other simulations filled the machine (up to 19 on 8
+   cores), the searches of ff_hot's mismatch samples 1 to 3 passed signoff's default 30 minutes
+   part-way through their edge runs and gave no figure, so lock_range_low_mismatch and
+   lock_range_high_mismatch failed. The lock-range benches now allow 60 minutes. A search takes
+   up to 15 minutes on a quiet machine.
 
 Noise plots in one ngspice library
    The model bench's amplifier noise first read 0.0 uV, because ``setplot noise1`` chose the

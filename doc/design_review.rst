@@ -8,7 +8,8 @@ specification, and each was checked against the circuit as built. Rows 17 to 25 
 reading of the landed schematic chain, with the crossing corners run on it, and from a reading of
 the plan for the drawn core. Rows 26 and 27 come from a reading of the plan for the model, and rows
 28 to 34 from a reading of the landed drawn core, model and logic, checked by runs of the landed
-benches. The figures in the failing cases of rows 1 to 16 are hand calculations on the plan, those
+benches. Rows 35 to 37 come from a reading of the plan for the front end's sensitivity, each
+checked by runs of the landed schematic front end. The figures in the failing cases of rows 1 to 16 are hand calculations on the plan, those
 of rows 17 to 25 come from the schematic benches named there, and those of rows 28 to 34 from runs
 of the landed extracted core and a clean-clone CI of the landed commit. The figures in the fixes
 come from the benches in the last column, on the extracted core where the row says so and on the
@@ -338,3 +339,45 @@ schematic otherwise.
        two cores it took 115 min 50 s and 227 CPU minutes (commit ad14703). It is over its
        budgets and listed in signoff/pending (ci_time).
      - The README's run time and ledger, from the clean-clone CI and the two-core run.
+   * - 35
+     - At ss, 1.98 V, -20 C with high passives chain_backscatter gave 11 injection pulses in 32
+       reference periods, and at ss_cold with 75 uW in total chain_equal gave none, so the front
+       end failed at a corner that the specification's ranges allow and had 1.5 dB of margin on
+       the reader's power at ss_cold. The cause is the tank's detuning at the MIM corners (vdc
+       1.0 V at tt, 0.17 V at ss_cold, 0.05 V at ss with high MIM).
+     - high
+     - The amplifier's floor falls from 6 mV to 0.6 mV at the band-pass output (two stages, see
+       row 37), and chain_backscatter locks at ss, 1.98 V, -20 C with high passives with 1.43 mV
+       in the switched cycles. At ss, 1.62 V, -20 C with high passives it still misses pulses in
+       10 of 32 periods, and vdc stays at 0.05 V there. A rectifier of wider devices raised vdc to
+       0.6 to 1.8 V in scratch runs but is not in the cells. Both stand open in signoff/pending
+       (crossing_ss_cold_high, rectifier_corners).
+     - crossing_lock_backscatter at ss_cold_high_hv, the lock rows at every corner,
+       ``make min-power``.
+   * - 36
+     - A lower loaded Q does not buy margin. With the source matched at tt the tank's squared
+       voltage goes as Q_L/(1 + (Q_L delta)^2), which peaks near Q_L = 1/delta (about 18), and a
+       Q_L of 5 would cost about 5 dB at tt and the ripple_peak row.
+     - medium
+     - Q_L stays near 1/delta and the margin comes from the amplifier. The detuned tank sits on a
+       slope so steep that the trapezoidal rule's own shift of the resonance, 0.53 % at the chain
+       decks' 0.1 ns step, moved rect_ripple's switched-cycle output from 8.5 to 12.7 mV at
+       ss_cold and its ripple 18 % down at ff_hot, so the front end's margins are judged in
+       rect_ripple and backscatter_depth at 20 ps. vdc is printed by rect_ripple at every corner,
+       and held by a row once a design reaches 0.5 V.
+     - rect_ripple at every corner, ``make crossings``, doc/design_notes.rst (Coarser steps in the
+       front-end benches).
+   * - 37
+     - A floor of 0.5 to 1 mV sits near the noise. A .noise run of the single-stage amplifier at
+       tt gave about 0.2 mV rms referred to the band-pass output over 2.5 to 15 MHz, transients
+       carry no device noise, and the squaring replica's offset was estimated at 0.35 mV.
+     - high
+     - A weak-inversion first stage on its own resistor-fed rail and a second gain stage give
+       51.6 to 74.6 uV rms over the corners and crossings. amp_floor's drive of 0.6 mV is held at
+       8 times that or more (8.05 at the worst crossing), amp_floor keeps its 16 edges in five
+       mismatch samples at ss_cold (an offset of up to 0.36 mV, estimated from the duty cycle in a
+       scratch copy of the bench), ``make
+       min-power`` marks a lock under 8 times the noise as noise-limited, and the model adds the
+       amplifier's edge jitter to the phase-noise estimate.
+     - amp_noise_margin and crossing_amp_noise_margin, amp_floor_edges_mismatch and
+       amp_floor_rise_mismatch, amp_loop and amp_startup per stage, phase_noise.

@@ -16,46 +16,50 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 9744575 (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml, each ending SIGNOFF PASS), except those whose Bench names a make target.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit bfd21cb (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml), except those whose Bench names a make target. That CI did not end green, because three of the ten mismatch searches timed out on an overloaded machine (see Run time), and every other row passed. The figures of `make crossing-mismatch`, `make crossing-lockrange` and `make lockmap` come from their runs on commit 9744575, whose core is the same but whose amplifier had one gain stage; they were not rerun for the two-stage amplifier.
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
 | Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal | extracted core, schematic front end |
 | Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal | extracted core, schematic front end |
 | Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter | extracted core, schematic front end |
-| Power of amplifier, pulse generator, ring and divider with ibias | 31.2 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
-| Lowest injection that locks, square-wave drive | 2.76 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
-| Highest injection that locks, square-wave drive | 5.67 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
+| Power of amplifier, pulse generator, ring and divider with ibias | 31.8 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
+| Lowest injection that locks, square-wave drive | 2.77 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
+| Highest injection that locks, square-wave drive | 5.64 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
 | The same, stepped to the stretch edges in 2 % steps | locked from 3.2 to 4.8 MHz | every corner | 3.2 and 4.8 MHz (stretch) | lockrange | extracted |
-| The same, 5 mismatch samples at ss_cold and ff_hot | 2.88 and 5.69 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
-| The same at the crossing with the least margin | 3.28 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.64 MHz (seven of the ten samples, see Run time) | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same at the crossing with the least margin | 3.30 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same, 5 mismatch samples there | 3.43 and 7.13 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-mismatch` | extracted |
 | The same at all five crossings | 2.24 to 3.28 and 4.87 to 7.11 MHz | ss_cold_high_hv, ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-lockrange` | extracted |
 | Holes in the lock map, 2 % steps across the whole window | none | tt, ss_cold, ff_hot | none | `make lockmap` | extracted |
-| clk_out duty cycle at 3.6 and 4.4 MHz | 49.9 to 50.4 % | tt, ss_cold | 45 to 55 % | lockrange | extracted |
+| clk_out duty cycle at 3.6 and 4.4 MHz | 49.9 to 50.2 % | ff_hot, ss_cold | 45 to 55 % | lockrange | extracted |
 | The same at the crossings | 46.8 to 50.5 % | ss_cold_high, ff_hot_low_lv | 45 to 55 % | duty, lockrange | extracted |
-| Model's edges from the core's phase response, distance from the transistor edges | 0.9 and 4.2 % of the width | tt | at most 10 % | model | model against extracted |
-| Model's window | 2.67 to 5.73 MHz | tt | 3.6 to 4.4 MHz | phase_response | model |
-| clk_out phase noise at 10 kHz, locked (stretch) | -104.4 dBc/Hz | tt | at most -90 dBc/Hz | model | model estimate from .noise |
+| Model's edges from the core's phase response, distance from the transistor edges | 1.0 and 3.5 % of the width | tt | at most 10 % | model | model against extracted |
+| Model's window | 2.67 to 5.74 MHz | tt | 3.6 to 4.4 MHz | phase_response | model |
+| clk_out phase noise at 10 kHz, locked (stretch), ring and amplifier | -104.6 dBc/Hz (amplifier alone -138.8) | tt | at most -90 dBc/Hz | model | model estimate from .noise |
 | Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
 | Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
 | Pulse width over stage delay T0, corners and crossings | 0.92 to 1.04 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
 | Bias reference leg current | 0.979 uA | ss_cold | 0.9 to 1.1 uA | bias_mirror | extracted |
 | osc edges per clk_out edge, and per switch-drive edge | 2 | every corner | 2 | divider_ratio | extracted |
 | DRC errors (KLayout deck and Magic) and LVS | 0, match | four cells | 0, match | core.toml | layout |
-| Amplifier bias loop phase margin | 69.7 deg | ff_hot | at least 60 deg | amp_loop | schematic |
-| Amplifier settling from the supply ramp | 1.33 us | ff_hot | at most 4 us | amp_startup | schematic |
-| Amplifier edges from 6 mV at the band-pass output | 16 of 16, rise 1.79 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
-| Band-pass output in switched backscatter cycles | 8.5 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
-| 4 MHz ripple on vdc, switch open | 212 mV | tt | at least 200 mV | rect_ripple | schematic |
+| Amplifier bias loop phase margin, each stage | 74.5 deg | ff_hot | at least 60 deg | amp_loop | schematic |
+| Amplifier settling from the supply ramp, each stage | 2.96 us | ff_hot | at most 4 us | amp_startup | schematic |
+| Amplifier edges from 0.6 mV at the band-pass output | 16 of 16, rise 1.45 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
+| The same, 5 mismatch samples | 16 of 16, rise 1.66 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
+| amp_floor's drive over the noise from 2.5 to 15 MHz at the band-pass output | 9.08, and 8.05 at the crossings | ss_cold, ff_hot_low_lv | at least 8 | amp_noise | schematic |
+| Amplifier supply current | 5.51 uA | tt | at most 6 uA | amp_floor | schematic |
+| Band-pass output in switched backscatter cycles | 9.19 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
+| 4 MHz ripple on vdc, switch open | 220 mV | tt | at least 200 mV | rect_ripple | schematic |
 | vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple | schematic |
 | Backscatter depth, switch held | 3.10 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
-| Lowest total reader power that locks | 106 uW | ss_cold | 150 uW given | `make min-power` | extracted core, schematic front end |
+| Lock with the switch running at the crossing with the least band-pass signal | 0 slips, 1.43 mV switched | ss_cold_high_hv | 0 | chain_backscatter | extracted core, schematic front end |
+| Lock 3 dB under the specified power (75.2 uW) | equal tones: locks; switch running: misses | tt, ss_cold, ss_cold_high_hv | aim, no row | `make min-power` | extracted core, schematic front end |
 | Clock divider logic: bench failures, unknowns after reset | 0, 0 | Icarus | 0 | clkdiv_sim | RTL |
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
 | Clock divider logic: violations after detailed routing | 0 | sky130hd | 0 | clkdiv_flow | routed layout |
 
-The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 10 kHz, and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 10.3 uW into its load at tt and 0.3 uW at ss_cold (datasheet, Power balance).
+The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 10.3 uW into its load at tt and 0.3 uW at ss_cold (datasheet, Power balance).
 
 The rows still open are listed with their reasons in [signoff/pending](signoff/pending). vdc is about 1.0 V at tt, but at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks at the locked corners, but the harvested supply would not serve the tag, and at ss_cold the chain locks only down to 1.5 dB under the specified reader power. The datasheet states these limits in full.
 
@@ -74,9 +78,13 @@ Two commands do all the set-up. Each makes the project's own Python environment 
 | `make demo` | Runs the whole chain at tt and writes build/chain_tt.png (clk_out and the injection pulses, and each clk_out edge against the 2 MHz grid). |
 | `make check` | Runs the tests (pytest), then `signoff run` on each configuration in signoff/: incilock.toml on every core, the other two one after another beside it. |
 
-Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the shortest bench of every block at the five crossings, `make crossing-lockrange` searches the lock range at all five, `make crossing-mismatch` searches it with five mismatch samples at ff_hot_low_lv, `make lockmap` maps the lock range in 2 % steps at tt, ss_cold and ff_hot, `make min-power` finds the lowest reader power that still locks at each corner, `make logic-sim` and `make flow` run the clock divider's bench and its OpenROAD flow, `make plots` remakes the datasheet's plots in doc/ from the last runs, `make layout` draws the core into build/gds/, and `make tables` remakes the gm/ID and stage-delay tables. `.ci/run` installs the system packages that it needs, prints signoff/pending and calls `make check`.
+Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one corner, `make crossings` runs the shortest bench of every block at the five crossings, `make crossing-lockrange` searches the lock range at all five, `make crossing-mismatch` searches it with five mismatch samples at ff_hot_low_lv, `make lockmap` maps the lock range in 2 % steps at tt, ss_cold and ff_hot, `make min-power` finds the lowest reader power that still locks at every corner and crossing, with equal tones and with the switch running, and marks a lock whose band-pass amplitude lies under 8 times the amplifier's noise as noise-limited (`make min-power CORNERS=tt BENCHES=chain_equal` runs part of it), `make logic-sim` and `make flow` run the clock divider's bench and its OpenROAD flow, `make plots` remakes the datasheet's plots in doc/ from the last runs, `make layout` draws the core into build/gds/, and `make tables` remakes the gm/ID and stage-delay tables. `.ci/run` installs the system packages that it needs, prints signoff/pending and calls `make check`.
 
 ## Run time
+
+The clean-clone CI of commit bfd21cb is not a budget measurement and did not end green. Beside it, three scratch simulations of the rectifier work ran throughout and eight chain runs of `make min-power` for 22 minutes, so up to 19 simulations shared the 8 cores. signoff/core.toml and signoff/crossings.toml ended with SIGNOFF PASS. In signoff/incilock.toml the lock-range searches of ff_hot's mismatch samples 1 to 3 were stopped by signoff's time-out part-way through their edge runs and gave no figure, so that configuration did not pass; every row that the other runs feed passed, and the figures above come from them. That run took 74 min 33 s and 324 min of CPU under that load. signoff's time-out for the lock-range benches is now 60 minutes (signoff/incilock.toml, signoff/crossings.toml), which that CI run did not have, and a rerun of CI on a quiet machine is the next step. Against the ledger below, this commit adds amp_noise at the three corners and five crossings, five amp_floor samples at ss_cold, one chain_backscatter run at ss_cold_high_hv and a 3 us front-end run in the model bench, and bisects the searches' edges to 40 kHz in place of 10 kHz, which cut a search from 33 to 44 runs to 29 to 42 in the searches that finished.
+
+The figures below are the last clean measurements.
 
 The whole of `.ci/run` in a clean clone of commit 9744575 took 43 min 21 s on this machine's 8 cores and 300 min of CPU (17916 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS for all three configurations. The same CI of commit ad14703, which differs from it only in the order of the benches in signoff/incilock.toml, held to two cores (`taskset -c 0,1`, the system's Python 3.13 first on the path) took 115 min 50 s and 227 min of CPU, and ended with SIGNOFF PASS for all three configurations and the same figures. The budgets are 30 min on 8 cores, 180 min of CPU and 100 min held to two cores, so CI is over them on this machine and the item stands in signoff/pending (ci_time).
 
