@@ -27,7 +27,7 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Lowest injection that locks, square-wave drive | 2.77 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
 | Highest injection that locks, square-wave drive | 5.64 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
 | The same, stepped to the stretch edges in 2 % steps | locked from 3.2 to 4.8 MHz | every corner | 3.2 and 4.8 MHz (stretch) | lockrange | extracted |
-| The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.64 MHz (seven of the ten samples, see Run time) | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.64 MHz (seven samples in CI, three rerun, see Run time) | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same at the crossing with the least margin | 3.30 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same, 5 mismatch samples there | 3.43 and 7.13 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-mismatch` | extracted |
 | The same at all five crossings | 2.24 to 3.28 and 4.87 to 7.11 MHz | ss_cold_high_hv, ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-lockrange` | extracted |
@@ -82,7 +82,7 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The clean-clone CI of commit bfd21cb is not a budget measurement and did not end green. Beside it, three scratch simulations of the rectifier work ran throughout and eight chain runs of `make min-power` for 22 minutes, so up to 19 simulations shared the 8 cores. signoff/core.toml and signoff/crossings.toml ended with SIGNOFF PASS. In signoff/incilock.toml the lock-range searches of ff_hot's mismatch samples 1 to 3 were stopped by signoff's time-out part-way through their edge runs and gave no figure, so that configuration did not pass; every row that the other runs feed passed, and the figures above come from them. That run took 74 min 33 s and 324 min of CPU under that load. signoff's time-out for the lock-range benches is now 60 minutes (signoff/incilock.toml, signoff/crossings.toml), which that CI run did not have, and a rerun of CI on a quiet machine is the next step. Against the ledger below, this commit adds amp_noise at the three corners and five crossings, five amp_floor samples at ss_cold, one chain_backscatter run at ss_cold_high_hv and a 3 us front-end run in the model bench, and bisects the searches' edges to 40 kHz in place of 10 kHz, which cut a search from 33 to 44 runs to 29 to 42 in the searches that finished.
+The clean-clone CI of commit bfd21cb is not a budget measurement and did not end green. Beside it, three scratch simulations of the rectifier work ran throughout and eight chain runs of `make min-power` for 22 minutes, so up to 19 simulations shared the 8 cores. signoff/core.toml and signoff/crossings.toml ended with SIGNOFF PASS. In signoff/incilock.toml the lock-range searches of ff_hot's mismatch samples 1 to 3 were stopped by signoff's time-out part-way through their edge runs and gave no figure, so that configuration did not pass; every row that the other runs feed passed, and the figures above come from them. That run took 74 min 33 s and 324 min of CPU under that load. signoff's time-out for the lock-range benches is now 60 minutes (signoff/incilock.toml, signoff/crossings.toml), which that CI run did not have, and a rerun of CI on a quiet machine is the next step. The three searches that timed out were rerun on the same commit with `signoff sim signoff/incilock.toml lockrange --corner ff_hot --samples 3`, which also reran ff_hot itself and gave its CI figures again: the samples locked from 2.68 to 2.78 MHz up to 5.67 to 5.91 MHz, inside the worst of the other seven, in 540 to 565 s of CPU each. Against the ledger below, this commit adds amp_noise at the three corners and five crossings, five amp_floor samples at ss_cold, one chain_backscatter run at ss_cold_high_hv and a 3 us front-end run in the model bench, and bisects the searches' edges to 40 kHz in place of 10 kHz, which cut a search from 33 to 44 runs to 29 to 42 in the searches that finished.
 
 The figures below are the last clean measurements.
 
