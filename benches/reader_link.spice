@@ -7,10 +7,10 @@ v408 tone2 tone1 sin(0 {sqrt(8*50*p408)} 408e6 0 0 90)
 rsource tone2 port 50
 
 * coupled coils, sized by python3 -m incilock.link at tt
-* (k = 0.19784, ctune = 4.6061 pF)
-ctune port primary 4.6061p
+* (k = 0.21787, ctune = 4.6507 pF)
+ctune port primary 4.6507p
 lprimary primary 0 33.5n
 lcoil coil rf_n 33.5n
 rcoil rf_p coil 4.60
-kcoupling lprimary lcoil 0.19784
+kcoupling lprimary lcoil 0.21787
 .ends reader_link

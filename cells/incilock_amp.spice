@@ -6,7 +6,7 @@
 xcin g1 in sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.52 pF, input stays near the band-pass's 0.5 pF allowance
 
 * stage 1 supply
-xrs vdd vs1 vss sky130_fd_pr__res_high_po w=0.35 l=330  ; 330 kohm sets stage 1's current from the drop across it, 2.5 uA at tt and 1.7 uA at ss_cold, where a bare inverter would starve
+xrs vdd vs1 vss sky130_fd_pr__res_high_po w=0.35 l=300  ; 300 kohm sets stage 1's current from the drop across it, a tenth more than the 2.5 uA at tt and 1.7 uA at ss_cold of 330 kohm, which left the noise margin under 8 at ff_hot_low_lv with the 15 kohm band-pass
 xcs vs1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.9 pF grounds vs1 at 4 MHz so that xg1p adds its gm, and still charges within the start-up budget
 
 * stage 1, low-noise gain

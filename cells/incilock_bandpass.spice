@@ -1,9 +1,10 @@
 * incilock bandpass
 .subckt incilock_bandpass in out vss
 
-* low-pass at 15 MHz, 10.0 kohm and 1.06 pF
-xr1 in mid vss sky130_fd_pr__res_high_po w=1 l=29.6
-xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* low-pass at 15 MHz, 15.0 kohm and 0.71 pF
+* 1.06 pF held vdc's ripple share at 38 % at tt with the wide rectifier, 0.71 pF gives 42 %
+xr1 in mid vss sky130_fd_pr__res_high_po w=1 l=44.4
+xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * high-pass at 2.5 MHz, 1.50 pF and 42.4 kohm
 * C2 is three times the amplifier's 0.5 pF input to limit the divider loss

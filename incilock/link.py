@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import numpy as np
 from incilock.kit import model_library
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "reader_link.spice"
 
 F_CENTRE = 406e6
 TONES = (404e6, 408e6)
@@ -42,6 +44,7 @@ vammeter rf_p_coil rf_p 0
 xrect rf_p rf_n vdc 0 incilock_rectifier
 xswitch rf_p rf_n 0 0 incilock_backscatter
 rload vdc 0 100k
+cext vdc 0 1p
 xbandpass vdc bp 0 incilock_bandpass
 cstandin bp 0 0.5p
 
@@ -98,10 +101,25 @@ def simulate(k, ctune, folder):
     return np.mean(impedances), impedances, vdc, power
 
 
+def rewrite(text, k, ctune):
+    """The reader link subcircuit with a new coupling and tuning capacitor."""
+    patterns = [
+        (r"\(k = [0-9.]+, ctune = [0-9.]+ pF\)", f"(k = {k:.5f}, ctune = {ctune * 1e12:.4f} pF)"),
+        (r"^ctune port primary \S+$", f"ctune port primary {ctune * 1e12:.4f}p"),
+        (r"^kcoupling lprimary lcoil \S+$", f"kcoupling lprimary lcoil {k:.5f}"),
+    ]
+    for pattern, value in patterns:
+        text, count = re.subn(pattern, value, text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"error: {BENCH.name} has {count} lines matching {pattern}, expected one")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--iterations", type=int, default=4)
     parser.add_argument("--folder", default=str(ROOT / "build" / "link"))
+    parser.add_argument("--write", action="store_true", help=f"write k and ctune into benches/{BENCH.name}")
     arguments = parser.parse_args()
 
     # start from a guess of 2 kohm across the tank at resonance
@@ -118,6 +136,11 @@ def main():
     y_rect = 1 / z_rect
     print(f"rectifier at 406 MHz: {1 / y_rect.real:.1f} ohm in parallel with {y_rect.imag / omega * 1e12:.4f} pF")
     print(f"link: lprimary = {L_PRIMARY * 1e9:.2f} nH, k = {k:.5f}, ctune = {ctune * 1e12:.4f} pF")
+
+    # keep the bench in step with the sizing
+    if arguments.write:
+        BENCH.write_text(rewrite(BENCH.read_text(), k, ctune))
+        print(f"wrote k and ctune into {BENCH.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
