@@ -15,7 +15,7 @@ xcr3 rf_p rf_n sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 * share of the coil's power and keeps vdc off the steep part of the conversion curve.
 * NMOS w=24 l=0.25: l=0.15 leaked back in the envelope nulls and cost a fifth of vdc at ss_cold_high
 * PMOS w=48 l=0.35: twice the NMOS width for hole mobility, shortest lvt PMOS
-* C_C 3.2 pF: ten times a stage's gate load, so the drive divides little; 2 pF cost 9 % of vdc
+* C_C 3.2 pF: ten times a stage's gate load, so the drive divides little; 1.8 pF cost 9 % of vdc
 * at ss_cold_high, and 0.45 pF in stage 4 alone cost 30 %
 
 * stage 1, driven directly by the coil

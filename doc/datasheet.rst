@@ -36,15 +36,18 @@ The blocks are hand-written SPICE subcircuits in cells/, each device sized with 
 beside it.
 
 Rectifier
-   Four cross-coupled differential-drive stages of low-threshold devices, resonated with the coil
-   by a MIM capacitor. At 150 uW of total reader power it gives vdc of about 1.0 V at tt with a
-   4 MHz ripple of 212 mV.
+   Four cross-coupled differential-drive stages of low-threshold devices (24/0.25 um NMOS,
+   48/0.35 um PMOS, 3.2 pF coupling capacitors), resonated with the coil by a MIM capacitor. The
+   devices are wide so that the rectifier conducts from a small swing and stays clear of its
+   turn-on when the MIM corner detunes the tank. At 150 uW of total reader power it gives vdc of
+   1.74 V at tt with a 4 MHz ripple of 350 mV, and at least 0.60 V at every corner and crossing.
 Band-pass
-   A passive RC low-pass at 15 MHz and high-pass at 2.5 MHz pass the 4 MHz ripple and reject the
-   carriers and the slow vdc drift.
+   A passive RC low-pass at 15 MHz (15 kohm, 0.71 pF) and high-pass at 2.5 MHz pass the 4 MHz
+   ripple and reject the carriers and the slow vdc drift. The low-pass capacitor is small so that
+   vdc's own capacitance stays low and vdc droops in every envelope null.
 Amplifier
    Two AC-coupled self-biased inverter stages, a squaring replica of the second stage and two
-   output inverters. Stage 1 runs in weak inversion from its own rail, fed through 330 kohm from
+   output inverters. Stage 1 runs in weak inversion from its own rail, fed through 300 kohm from
    vdd so that its current follows the resistor and not the thresholds, and sets the noise
    (62 uV rms over 2.5 to 15 MHz at tt, referred to the band-pass output). Stage 2 gives the
    gain, 23 to 72 times from the band-pass output over the corners. The amplifier squares 0.6 mV
@@ -188,10 +191,11 @@ five crossings outside them (signoff/crossings.toml).
 Power balance
 ~~~~~~~~~~~~~
 
-The core must have its own supply. At 150 uW of reader power the rectifier delivers far less DC
+The core must have its own supply. At 150 uW of reader power the rectifier delivers less DC
 power into its 100 kohm load than the amplifier, pulse generator, ring and divider draw from vdd,
 at every corner, so vdc cannot run the core. vdc is the tag's harvested supply for a regulator
-elsewhere, and the figures below come from the CI run named under Results.
+elsewhere. The core's figures come from the CI run named under Results, and the rectifier's from
+rect_ripple runs of commit 0de935e.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +207,16 @@ elsewhere, and the figures below come from the CI run named under Results.
      - vdc (rect_ripple)
    * - tt
      - 31.2 uW
-     - 10.3 uW
-     - 1.00 V
+     - 30.9 uW
+     - 1.74 V
    * - ss_cold
      - 22.4 uW
-     - 0.28 uW
-     - 0.17 V
+     - 6.97 uW
+     - 0.82 V
    * - ff_hot
      - 46.2 uW
-     - 1.04 uW
-     - 0.32 V
+     - 6.31 uW
+     - 0.78 V
 
 Results
 -------
@@ -582,25 +586,23 @@ routed design has one parasitic extraction at nominal RC.
 Known limits
 ------------
 
-* vdc sags at the MIM corners. vdc is about 1.0 V at tt but 0.17 V at ss_cold and 0.32 V at
-  ff_hot (rect_ripple, schematic), because the MIM corner detunes the coil's tank by about 6 %
-  while the link keeps its tt match. The clock still locks at every corner, but the harvested
-  supply would not serve the tag there. At the crossing ss_cold_high vdc is 0.05 V and the
-  band-pass output in switched backscatter cycles is 2.5 mV. That is four times the amplifier's
-  0.6 mV floor, yet chain_backscatter misses injection pulses in 10 of 32 periods there, while
-  it locks at ss_cold_high_hv with 1.43 mV. The floor is shown with a steady sine, and the
-  switched ripple alternates large and small cycles.
+* vdc depends on the MIM corner, because the corner detunes the coil's tank by about 5.5 % while
+  the link keeps its tt match. vdc is 1.74 V at tt, 0.82 V at ss_cold, 0.78 V at ff_hot and
+  0.60 V at the slow crossings with high passives (rect_ripple, schematic, commit 0de935e).
+* The backscatter depth spreads over the corners, from 3.46 dB at ff_hot to 8.7 dB at ss,
+  1.98 V, -20 C with high passives, because the slow rectifier converts more steeply and the
+  switch's gate drive is strongest there. At ff, 80 C, 1.62 V with high passives it is 2.77 dB
+  against 3 dB. A wider switch that reaches 3 dB there gives 12 dB at the slow corner, where the
+  switched IM2 cycles fall so far under the others that the amplifier misses them.
 * At the slow, cold crossings with high passives, a 4.4 MHz drive makes the ring alternate its
   periods (by 27 to 32 ns, ``duty`` bench), which the divider turns into a clk_out duty cycle of
   46.8 to 47.2 %, while clk_out's rising edges stay on the grid. Which half of clk_out gets the
   short period depends on the divider's state when the orbit settles, so a run with another
   solver gave the mirror figure, 53.3 %.
-* At ff, 80 C and 1.62 V the backscatter switch changes the input power by 2.64 to 2.74 dB against
-  3 dB (``make crossings``), because its gate swings only to 1.62 V. It is to be resized together
-  with a rectifier of wider devices, which loads the tank more.
 * Sensitivity. ``make min-power`` (extracted core, schematic front end) starts 3 dB under the
   specified 150 uW, steps down 3 dB at a time and bisects to 1 dB, with equal tones
-  (chain_equal) and with the switch running (chain_backscatter). For this design it was run at
+  (chain_equal) and with the switch running (chain_backscatter). It has not been run with the
+  wide rectifier yet. For the narrow rectifier (commit bfd21cb) it was run at
   tt, ss_cold, ff_hot and ss_cold_high_hv and stopped after its first level, 75.2 uW
   (-11.2 dBm), so the lowest locking powers are not found yet and the other four crossings were
   not run. The band-pass amplitude is the smallest half peak-to-peak over the window's IM2

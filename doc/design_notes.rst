@@ -18,13 +18,13 @@ No model for a short low-threshold PMOS
 Switch far too deep, then too shallow at ff_hot
    An nfet_01v8 of 0.6/0.15 um across the coil gave 6.3 dB, and 0.42/0.45 um gave 1.8 dB. 0.42/0.2 um
    gave 3.5 dB at tt but 2.97 dB at ff_hot, where the detuned tank leaves the switch a smaller share
-   of the loss. The switch is 0.42/0.18 um, which gives 3.62 dB at tt, 5.71 dB at ss_cold and
-   3.11 dB at ff_hot.
+   of the loss. With the narrow rectifier the switch was 0.42/0.18 um, which gave 3.62 dB at tt,
+   5.71 dB at ss_cold and 3.11 dB at ff_hot (see Switch against the wide rectifier).
 
 Detuned tank hidden by the link
    With C_R at 4.0 pF the loaded tank read 4.11 pF against the 4.59 pF that resonates the coil at
-   406 MHz, and the link, sized for that tank, still delivered power. C_R is now 4.48 pF, so the
-   loaded tank reads 4.59 pF. The tuned tank delivers less to the rectifier (28 uW against 38 uW),
+   406 MHz, and the link, sized for that tank, still delivered power. C_R became 4.48 pF, so the
+   loaded tank read 4.59 pF. The tuned tank delivers less to the rectifier (28 uW against 38 uW),
    because a tuned tank's voltage is set by the coil's own loss, and vdc fell from 1.24 V to
    0.98 V.
 
@@ -32,34 +32,60 @@ Band-pass loaded by the amplifier
    The high-pass section with 0.5 pF of load moved the band to about 1.3 to 15.7 MHz, with a gain
    of 0.57 at 4 MHz. The high-pass capacitor is three times the amplifier's input.
 
-Rectifier collapse at ss_cold and ff_hot (open)
-   vdc falls to 0.17 V at ss_cold and 0.32 V at ff_hot, and the rectifier input power to 4 to
-   7 uW. Both corners fail, the fast one included, so the thresholds of design review finding 7 are
-   not the whole cause. The MIM corner moves C_R by about 11 %, which detunes the tank by about
-   6 %, that is about 1.7 half-bandwidths at its loaded Q of about 15, while the link keeps its tt
-   values. A DC gate bias of 0.25 pF and about 465 kohm on each gate raised ss_cold's vdc only to
-   0.30 V and cost 0.23 V at tt, so it was taken out. The fix needs a tank whose tuning moves less
-   with the MIM corner or a lower loaded Q.
+Rectifier collapse at ss_cold and ff_hot
+   With nfet_01v8_lvt of 3/0.15 um, pfet_01v8_lvt of 6/0.35 um and 0.8 pF coupling capacitors,
+   vdc fell from 1.0 V at tt to 0.17 V at ss_cold, 0.32 V at ff_hot and 0.05 V at ss_cold_high.
+   The MIM corner moves C_R by about 11 %, which detunes the tank by about 5.5 % while the link
+   keeps its tt values, and the narrow rectifier sat near its turn-on, where a few dB less input
+   cost most of vdc. A DC gate bias of 0.25 pF and about 465 kohm on each gate raised ss_cold's
+   vdc only to 0.30 V and cost 0.23 V at tt, so it was taken out.
 
-   Scratch variants of the rectifier with wider devices (nfet_01v8_lvt 24 to 48 um at L 0.5 to
-   1 um, PMOS twice as wide) and coupling capacitors of 20 to 72 um a side, each with C_R and the
-   link retuned at tt, gave vdc of 1.3 to 1.8 V at tt and 0.6 to 1.0 V at ss_cold_high, ss_cold and
-   ff_hot, because the wider devices conduct at a lower input swing and take a larger share of the
-   tank's capacitance. Two things keep them out of the cells so far. The rectifier's input
-   resistance falls to about 3 kohm, so the 0.42/0.18 um switch gave only 1.5 dB at tt, and the
-   peak-to-peak ripple fell to 33 to 40 % of the higher vdc at tt against the 40 % row (39.7 % with
-   the smallest coupling capacitors). The switch must be resized with them.
+   The fix is a rectifier that conducts from a smaller swing. With 24/0.25 um and 48/0.35 um
+   devices and 3.2 pF coupling capacitors, C_R and the link retuned at tt, the input resistance
+   at tt is 3.1 kohm, the rectifier takes 48 uW of the coil's power against
+   29 uW, and vdc is 1.74 V at tt, 0.82 V at ss_cold, 0.78 V at ff_hot and 0.60 V at ss_cold_high
+   (rect_ripple). Scratch runs of other sizes (3 us windows) ranked them: NMOS at L 0.15 um leaked
+   back in the envelope nulls and gave 0.44 V at ss_cold_high, 1.8 pF coupling capacitors 0.50 V,
+   0.45 pF in stage 4 alone 0.38 V, and 32/0.5 um devices with 1.8 pF 0.35 V. The devices add only about
+   0.49 pF to the tank, so the detuning itself is barely smaller; the margin comes from working
+   further from turn-on.
+
+Ripple share with the wide rectifier
+   The wide rectifier gave a peak-to-peak ripple of 37.6 % of vdc at tt against the 40 % row,
+   because vdc droops in the envelope nulls only through its own capacitance, and the band-pass
+   input's 1.06 pF was the largest part of it. Smaller coupling capacitors in stage 4 or longer
+   PMOS there added 1 to 2 points but cost a quarter of vdc at ss_cold_high. The band-pass's
+   low-pass is now 15 kohm and 0.71 pF at the same 15 MHz, which gives 42.5 %. Its noise raised
+   amp_noise's figure by about 1 %, and the margin at ff_hot_low_lv fell to 7.97 against 8, so
+   stage 1's supply resistor went from 330 to 300 kohm, which gives 8.09 there and 5.71 uA at tt.
+
+Switch against the wide rectifier
+   With the rectifier's input resistance at about 3 kohm, the 0.42/0.18 um switch gave 1.5 dB at tt.
+   A 0.84/0.15 um switch gave 3.56 dB at ff, 80 C, 1.62 V with high passives, but 12.0 dB at ss,
+   1.98 V, -20 C with high passives, where the switched IM2 cycles fell to a fifth of the others
+   at the band-pass output and chain_backscatter missed pulses in 10 of 32 periods (7 of 32 at
+   1.62 V with 8.6 dB). The depth spreads because the slow rectifier's conversion is steeper and
+   the switch's gate drive is strongest there. A poly resistor in series with a wider switch
+   removed the gate drive's share but not the rectifier's, and left 2.45 to 3.29 dB at the fast
+   corners against 7.4 to 10.7 dB at ss_cold. The switch is 0.7/0.15 um: 3.46 dB at ff_hot,
+   8.7 dB at ss_cold_high_hv, where the chain locks, and 2.77 dB at ff_hot_lv (open, signoff/pending).
 
 Switched cycles that the floor's sine does not cover
    With the two-stage amplifier, chain_backscatter at ss, 1.62 V, -20 C with high passives missed
    pulses in 10 of 32 reference periods, although rect_ripple gives 2.5 mV in the switched cycles
    there against a floor of 0.6 mV, and the same chain locked at 1.98 V with 1.43 mV. amp_floor
-   drives a steady sine, while the switched ripple alternates a large and a small cycle. A likely
-   cause, not yet shown by a run, is that the large cycle shifts the AC-coupled stages' bias
-   before the small one arrives. ``make min-power`` at 75.2 uW, 3 dB under the specified power,
-   found the same with the switch running at tt, ss_cold and ss_cold_high_hv, while chain_equal
-   locked at all four corners run. The floor must be shown with the switched waveform as well
-   (open, signoff/pending).
+   drives a steady sine, while the switched ripple alternates a large and a small cycle. The
+   stages' bias does not move (g1 averages 0.5615 V with the switch and 0.5611 V without). The
+   cause is the 2 MHz step that the switched cycles leave on vdc, which passes the 2.5 MHz
+   high-pass in part, and stage 2's output pole near 1.5 MHz, which gives 5.6 at 2 MHz against 3.2
+   at 4 MHz, so the small cycle never crosses the replica's trip point. amp_floor_bs drives that
+   shape, fitted to rect_ripple at ss_cold_high, and gives 8 of 16 edges at tt and ss_cold. Faster
+   stage-2 variants gave 16 edges but missed the noise margin or the current row. The wide
+   rectifier keeps the switched cycles at a third of the mean or more, and the chain locks with
+   the switch running at every corner and crossing run. ``make min-power`` at 75.2 uW, 3 dB under the specified power,
+   found the same with the switch running at tt, ss_cold and ss_cold_high_hv with the narrow
+   rectifier, while chain_equal locked at all four corners run. The floor with the switched shape
+   is not a row yet (open, signoff/pending).
 
 Amplifier
 ---------
@@ -215,33 +241,33 @@ Crossings
 
 The shortest bench of every block was run at the five crossings with ``make crossings`` (extracted
 core, schematic front end), and lockrange at the two that hold the slowest and fastest ring. The
-figures below are from those runs.
+figures below are from those runs. The vdc, bp_min and Depth columns come from runs of rect_ripple
+and backscatter_depth with the wide rectifier and the 0.7/0.15 um switch (commit 0de935e); the
+other columns were not rerun for it.
 
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
 Crossing           f0     W/T0   PM     Settle  Rise   vdc    bp_min  Depth   Lock
                    MHz           deg    us      ns     V      mV      dB      MHz
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
-ss_cold_high       3.106  0.943  84.3   1.39    1.21   0.052  2.5     5.72    2.251 to 4.884
-ss_cold_high_hv    3.106  0.957  72.0   1.32    0.71   0.052  1.7     6.99
-ff_hot_low         4.368  1.004  71.7   1.14    0.91   0.627  41.1    3.36
-ff_hot_low_lv      4.530  0.987  77.8   1.13    1.11   0.627  47.0    2.74    3.285 to 7.105
-ff_hot_lv          3.648  0.924  76.3   1.33    0.90   0.317  23.4    2.64
+ss_cold_high       3.106  0.943  84.3   1.39    1.21   0.598  36.4    6.22    2.251 to 4.884
+ss_cold_high_hv    3.106  0.957  72.0   1.32    0.71   0.599  22.2    8.66
+ff_hot_low         4.368  1.004  71.7   1.14    0.91   1.477  119.0   4.10
+ff_hot_low_lv      4.530  0.987  77.8   1.13    1.11   1.477  136.3   3.07    3.285 to 7.105
+ff_hot_lv          3.648  0.924  76.3   1.33    0.90   0.780  73.3    2.77
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
 
-The core holds its rows at every crossing. Two blocks of the front end miss theirs (open, listed
-in signoff/pending):
+The core holds its rows at every crossing. The front end's history there:
 
 Rectifier at slow, cold, high MIM
-   vdc falls to 0.05 V at ss_cold_high, and the band-pass output in the switched backscatter
-   cycles to 2.5 mV, under amp_floor's 6 mV. chain_equal still locks there, but chain_backscatter
-   gives 33 injection pulses where 32 are expected. The cause is the tank's detuning at the MIM
-   corners (see Rectifier collapse at ss_cold and ff_hot).
+   With the narrow rectifier vdc fell to 0.05 V at ss_cold_high and the switched-cycle band-pass
+   output to 2.5 mV, and chain_backscatter gave 33 injection pulses where 32 are expected. With
+   the wide rectifier vdc is 0.60 V there, the switched cycles give 36 mV, and chain_backscatter
+   locks with 32 pulses (30.1 mV in the switched cycles).
 
 Backscatter depth at fast, hot, 1.62 V
-   The switch gives 2.74 dB and 2.64 dB at the two ff, 80 C, 1.62 V crossings, because its gate
-   swings only to 1.62 V. A 0.5/0.15 um switch would add depth there but cut the switched-cycle
-   band-pass output at ss_cold from 8.5 mV to 5.6 mV, under the amplifier's floor, and a
-   0.6/0.15 um switch to 3.4 mV. The switch stays 0.42/0.18 um until the tank is mended.
+   The 0.42/0.18 um switch gave 2.74 dB and 2.64 dB at the two ff, 80 C, 1.62 V crossings. The
+   0.7/0.15 um switch with the wide rectifier gives 3.07 dB with low passives and 2.77 dB with
+   high ones (see Switch against the wide rectifier).
 
 Benches
 -------

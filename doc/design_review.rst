@@ -348,12 +348,13 @@ schematic otherwise.
      - high
      - The amplifier's floor falls from 6 mV to 0.6 mV at the band-pass output (two stages, see
        row 37), and chain_backscatter locks at ss, 1.98 V, -20 C with high passives with 1.43 mV
-       in the switched cycles. At ss, 1.62 V, -20 C with high passives it still misses pulses in
-       10 of 32 periods, and vdc stays at 0.05 V there. A rectifier of wider devices raised vdc to
-       0.6 to 1.8 V in scratch runs but is not in the cells. Both stand open in signoff/pending
-       (crossing_ss_cold_high, rectifier_corners).
-     - crossing_lock_backscatter at ss_cold_high_hv, the lock rows at every corner,
-       ``make min-power``.
+       in the switched cycles. The rectifier's devices are now 24/0.25 and 48/0.35 um with 3.2 pF
+       coupling capacitors, so vdc holds 0.60 V or more at every corner and crossing, and
+       chain_backscatter locks at ss, 1.62 V and 1.98 V, -20 C with high passives with 30.1 and
+       18.7 mV in the switched cycles. The switch (0.7/0.15 um) gives 2.77 dB at ff, 80 C, 1.62 V
+       with high passives, open in signoff/pending with three recorded attempts.
+     - vdc_level, crossing_lock_backscatter at ss_cold_high_hv, crossing_backscatter_depth, the
+       lock rows at every corner, ``make crossings``, ``make min-power``.
    * - 36
      - A lower loaded Q does not buy margin. With the source matched at tt the tank's squared
        voltage goes as Q_L/(1 + (Q_L delta)^2), which peaks near Q_L = 1/delta (about 18), and a

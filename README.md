@@ -59,9 +59,9 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
 | Clock divider logic: violations after detailed routing | 0 | sky130hd | 0 | clkdiv_flow | routed layout |
 
-The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 10.3 uW into its load at tt and 0.3 uW at ss_cold (datasheet, Power balance).
+The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 30.9 uW into its load at tt and 7.0 uW at ss_cold (datasheet, Power balance).
 
-The rows still open are listed with their reasons in [signoff/pending](signoff/pending). vdc is about 1.0 V at tt, but at ss_cold and ff_hot it falls to 0.17 V and 0.32 V (rect_ripple, schematic), because the MIM corner detunes the coil's tank. The clock still locks at the locked corners, but the harvested supply would not serve the tag, and at ss_cold the chain locks only down to 1.5 dB under the specified reader power. The datasheet states these limits in full.
+The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The rectifier's devices are wide, so that vdc holds at least 0.60 V at every corner and crossing (1.74 V at tt) although the MIM corner detunes the coil's tank (rect_ripple, schematic). The backscatter switch gives 2.77 dB at ff, 80 C, 1.62 V with high passives against 3 dB, and `make min-power` has not been rerun for the wide rectifier. The datasheet states these limits in full.
 
 ![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid](doc/chain_tt.png)
 
