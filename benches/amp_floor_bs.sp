@@ -144,8 +144,9 @@ let idd_ua = charge / 4u * 1e6
 let b0 = v(bp)[0, n - 2]
 let b1 = v(bp)[1, n - 2 + 1]
 let bp_inside = (t0 ge 4u) & (t1 le 8u)
-let bp_mv = 10
-let bp_large_mv = 10
+* start above any swing so that the first cycle sets each minimum
+let bp_mv = 1e9
+let bp_large_mv = 1e9
 let small_mean = 0
 let large_mean = 0
 let k = 0

@@ -1,8 +1,8 @@
 * incilock bandpass
 .subckt incilock_bandpass in out vss
 
-* low-pass at 15 MHz, 15.0 kohm and 0.71 pF
-* 1.06 pF held vdc's ripple share at 38 % at tt with the wide rectifier, 0.71 pF gives 42 %
+* low-pass at 15 MHz, about 15 kohm and 0.71 pF
+* 1.06 pF held vdc's ripple share at 37.6 % at tt with the wide rectifier in scratch runs, 0.71 pF gives 42.5 %
 xr1 in mid vss sky130_fd_pr__res_high_po w=1 l=44.4
 xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 

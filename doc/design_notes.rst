@@ -79,7 +79,8 @@ Switched cycles that the floor's sine does not cover
    cause is the 2 MHz step that the switched cycles leave on vdc, which passes the 2.5 MHz
    high-pass in part, and stage 2's output pole near 1.5 MHz, which gives 5.6 at 2 MHz against 3.2
    at 4 MHz, so the small cycle never crosses the replica's trip point. amp_floor_bs drives that
-   shape, fitted to rect_ripple at ss_cold_high, and gives 8 of 16 edges at tt and ss_cold. Faster
+   shape, fitted to rect_ripple at ss_cold_high, and gives 8 of 16 edges at tt and ss_cold with
+   0.6 mV in the switched cycles. Faster
    stage-2 variants gave 16 edges but missed the noise margin or the current row. The wide
    rectifier keeps the switched cycles at a third of the mean or more, and the chain locks with
    the switch running at every corner and crossing run. ``make min-power`` at 75.2 uW, 3 dB under the specified power,
@@ -271,6 +272,11 @@ Backscatter depth at fast, hot, 1.62 V
 
 Benches
 -------
+
+Switched-cycle figures capped at 10 mV
+   amp_floor_bs first started its cycle minima at 10 mV, so a sweep printed bp_large_mv = 10 at
+   every level where the large cycles swung more. The minima now start above any swing; no row
+   reads these figures, and the edge count was not affected.
 
 Injection pulses judged on a grid under backscatter
    With the switch running, the pulses alternate 211 and 289 ns apart (chain_backscatter at
