@@ -1,5 +1,5 @@
 * amp_noise: amplifier noise referred to the band-pass output
-.param tramp=1u vdc_level=1.5 rdc=10k amp=0.6m fin=4meg flow=2.5meg fhigh=15meg
+.param tramp=1u vdc_level=1.5 rdc=10k amp=0.6m fin=4meg flow=0.1meg fhigh=100meg
 
 * supplies and bias
 vamp vdd_amp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -56,7 +56,7 @@ let gain = mag(v(xdut.out2)) / mag(v(bp))
 set gain_plot = $curplot
 
 * known resistor noise over the band
-noise v(check) vcheck lin 251 $&flow $&fhigh
+noise v(check) vcheck dec 100 $&flow $&fhigh
 setplot previous
 let s = onoise_spectrum
 let m = length(s)
@@ -69,7 +69,7 @@ let check_error = abs(check_v / hand_v - 1)
 set check_plot = $curplot
 
 * main contributors at out2, integrated over the band
-noise v(xdut.out2) vsig lin 251 $&flow $&fhigh 1
+noise v(xdut.out2) vsig dec 100 $&flow $&fhigh 1
 set total_plot = $curplot
 let stage1 = sqrt(onoise_total.m.xdut.xg1n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xdut.xg1p.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xdut.xl1n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total_r.xdut.xrs.rbody^2 + onoise_total_r.xdut.xrs.rhead^2)
 let feedback1 = sqrt(onoise_total_r.xdut.xrf1.rbody^2 + onoise_total_r.xdut.xrf1.rhead^2)

@@ -4,7 +4,7 @@
 .csparam vdd={vdd}
 
 * Measure both terminals, because part of the rectifier's current returns through vss.
-xlink coil_p coil_n reader_link
+xlink coil_p coil_n reader_link hstep=20p
 xswitch coil_p coil_n gate 0 incilock_backscatter
 vammeter_p coil_p rf_p 0
 vammeter_n coil_n rf_n 0

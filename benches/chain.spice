@@ -3,7 +3,7 @@
 .include reader_link.spice
 
 * reader and tag
-xreader rf_p rf_n reader_link p404={p404} p408={p408}
+xreader rf_p rf_n reader_link p404={p404} p408={p408} hstep={hstep}
 xdut rf_p rf_n vdc vdd 0 ibias bs_en clk_out incilock
 
 * supply, bias and mode

@@ -1,5 +1,7 @@
 incilock chain, backscatter switch running
 .param p404=75u p408=75u bs_en=1
+* hstep is the maximum step of .tran below, for which the reader link is pre-warped
+.param hstep=0.1n
 .include benches/chain.spice
 * KLU gives the clk_out edges (to 0.01 ps) and core power of Sparse in a fifth less CPU (chain_equal at tt)
 .option klu

@@ -1,5 +1,7 @@
 incilock chain, tones 6 dB apart
 .param p404=120u p408=30u bs_en=0
+* hstep is the maximum step of .tran below, for which the reader link is pre-warped
+.param hstep=0.1n
 .include benches/chain.spice
 * KLU gives the clk_out edges (to 0.01 ps) and core power of Sparse in a fifth less CPU (chain_equal at tt)
 .option klu

@@ -12,11 +12,11 @@ rsq sq in {rsource}
 
 * pulse generator loaded by the ring it injects
 xpg in pulse vbn vbp vdd 0 incilock_pulsegen
-xload pulse oscload vbn vbp vdd 0 incilock_ring
+xload pulse oscload earlyload vbn vbp vdd 0 incilock_ring
 cload oscload 0 2f
 
 * free-running ring of the same corner for T0
-xref 0 osc vbn vbp vdd 0 incilock_ring
+xref 0 osc early vbn vbp vdd 0 incilock_ring
 cref osc 0 2f
 
 .save v(pulse) v(osc)

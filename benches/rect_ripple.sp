@@ -3,35 +3,42 @@
 
 .csparam vdd={vdd}
 
-xlink rf_p rf_n reader_link
+* The link is pre-warped for the transients' 0.1 ns step. Against 20 ps every figure came out
+* within 2.6 % and lower, in a fifth of the CPU.
+xlink rf_p rf_n reader_link hstep=0.1n
 xrect rf_p rf_n vdc 0 incilock_rectifier
 xswitch rf_p rf_n gate 0 incilock_backscatter
 rload vdc 0 100k
 xbandpass vdc bp 0 incilock_bandpass
 
-* amplifier as load
+* amplifier, with the pulse generator as its load
 vvdd vdd 0 pwl(0 0 1u {vdd})
+iibias vdd ibias pwl(0 0 1u 1u)
 xamp bp sq vdd 0 incilock_amp
+xbias ibias vbn vbp vdd 0 incilock_bias
+xpulsegen sq pulse vbn vbp vdd 0 incilock_pulsegen
 
 * largest external load that the port table allows
 cext vdc 0 1p
 
-* switch drive, high from one envelope null to the next on alternate IM2 cycles
-vdrive drive 0 pulse(0 0 124n 2n 2n 248n 500n)
+* switch drive, changing state 25 ns after every envelope crest
+* chain_backscatter at the rated power put the switch's edges 0 to 55 ns after the crest at tt,
+* ss_cold, ff_hot, ss_cold_high_hv and ff_hot_lv, so the drive sits in the middle of that span.
+vdrive drive 0 pulse(0 0 25n 2n 2n 248n 500n)
 rdrive drive gate 2k
 
 * capacitance probe, open during the transients
 iprobe 0 vdc dc 0 ac 1
 
-.save v(vdc) v(bp)
+.save v(vdc) v(bp) v(sq)
 
 
 .control
 set num_threads=1
 * switch held off
 * Measure 16 cycles from 3 us, because vdc settles with 0.2 us; against 16 cycles from 6 us the
-* figures moved by at most 0.5 % at tt, ss_cold and ff_hot (bp_min_mv_bs 8.499 against 8.537 mV at ss_cold).
-tran 0.1n 7u 3u 20p
+* figures moved by at most 0.5 % at tt, ss_cold and ff_hot.
+tran 0.1n 7u 3u 0.1n
 linearize v(vdc) v(bp)
 let period = 250n
 let cycles = 16
@@ -77,10 +84,10 @@ let tau_us = 1e6*100k*cvdc
 echo "tau_us = $&tau_us"
 alter iprobe dc = 0
 
-* switch driven on alternate cycles
-alter @vdrive[pulse] = [ 0 $&vdd 124n 2n 2n 248n 500n ]
-tran 0.1n 7u 3u 20p
-linearize v(vdc) v(bp)
+* switch running
+alter @vdrive[pulse] = [ 0 $&vdd 25n 2n 2n 248n 500n ]
+tran 0.1n 7u 3u 0.1n
+linearize v(vdc) v(bp) v(sq)
 let period = 250n
 let cycles = 16
 let w = 2*pi/period
@@ -103,13 +110,14 @@ while i < cycles
 end
 let ripple_pp_pct_bs = 100*pp/vdc_v_bs
 
-* switched cycles run from one drive edge to the next
+* smallest IM2 cycle, from one envelope null to the next, with the switch running
+* Every cycle holds one switch edge near its crest, so no cycle is switched as a whole.
 let shift = floor(125n/period*per)
 let rise = 1e9
 let hump = 1e9
 let i = 0
-while i < cycles/2 - 1
-  let lo = shift + 2*i*per
+while i < cycles - 1
+  let lo = shift + i*per
   let hi = lo + per - 1
   let swing = vecmax(x[lo,hi]) - vecmin(x[lo,hi])
   if swing < rise
@@ -123,11 +131,18 @@ while i < cycles/2 - 1
 end
 let rise_min_mv_bs = 1e3*rise
 let bp_min_mv_bs = 1e3*hump
+
+* amplifier output edges over the same 16 cycles, one expected in each
+let z = v(sq)[0,n-1]
+let above = z gt vdd/2
+let rising = above[1,n-1] gt above[0,n-2]
+let edges_bs = mean(rising)*length(rising)
 echo "vdc_v_bs = $&vdc_v_bs"
 echo "ripple_mv_bs = $&ripple_mv_bs"
 echo "ripple_pp_pct_bs = $&ripple_pp_pct_bs"
 echo "bp_mv_bs = $&bp_mv_bs"
 echo "bp_min_mv_bs = $&bp_min_mv_bs"
 echo "rise_min_mv_bs = $&rise_min_mv_bs"
+echo "edges_bs = $&edges_bs"
 .endc
 .end

@@ -13,8 +13,8 @@ rin in 0 10k
 
 xbias ibias vbn vbp vdd_bias 0 incilock_bias
 xpg in pulse vbn vbp vdd_pg 0 incilock_pulsegen
-xring pulse osc vbn vbp vdd_ring 0 incilock_ring
-xdiv osc 0 clk_out bs_drive vdd_div 0 incilock_divider
+xring pulse osc early vbn vbp vdd_ring 0 incilock_ring
+xdiv osc early 0 clk_out bs_drive vdd_div 0 incilock_divider
 
 * next-stage loads
 cclk clk_out 0 100f

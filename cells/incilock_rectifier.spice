@@ -2,8 +2,9 @@
 .subckt incilock_rectifier rf_p rf_n vdc vss
 
 * resonant capacitor
-* 4.10 pF: 1/(w^2 L) = 4.59 pF at 406 MHz, less 0.49 pF of rectifier devices, switch and wires,
-* so that the loaded tank reads 4.59 pF in python3 -m incilock.link
+* 4.26 pF of plates by the kit's formula. The loaded rectifier reads 3.13 kohm in parallel with
+* 4.592 pF at 406 MHz (python3 -m incilock.link at tt), against the 4.587 pF that resonates 33.5 nH
+* there, so devices, switch and wires add about 0.33 pF.
 xcr1 rf_p rf_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr2 rf_p rf_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcr3 rf_p rf_n sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
@@ -47,6 +48,21 @@ xn4a a4 b4 s3 s3 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 ad=6.96 as=6.96 pd=48.5
 xn4b b4 a4 s3 s3 sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp4a a4 b4 vdc vdc sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xp4b b4 a4 vdc vdc sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* well loads, estimated until the cell is drawn
+* Stages 2 to 4 sit in isolated p-wells of one deep n-well (about 45 x 14 um, each p-well about
+* 12 x 10 um), each stage's PMOS pair in an n-well of its own at its source (about 18 x 10 um), and
+* stage 1's NMOS in the substrate. The deep n-well is tied to s3, the highest p-well, so that its
+* 107 fF to the substrate loads s3 and not vdc, whose ripple share it would cut. The values are
+* the kit's junction models at tt with 1 V across (0.4 V for the p-wells). The junction diodes
+* themselves made rect_ripple more than five times slower.
+cw_dnw s3 vss 107f
+cw_pw2 s1 s3 53f
+cw_pw3 s2 s3 53f
+cw_nw1 s1 vss 35f
+cw_nw2 s2 vss 35f
+cw_nw3 s3 vss 35f
+cw_nw4 vdc vss 35f
 
 * wire loads
 cw_rfp rf_p vss 15f

@@ -1,5 +1,5 @@
 * incilock ring
-.subckt incilock_ring inj osc vbn vbp vdd vss
+.subckt incilock_ring inj osc early vbn vbp vdd vss
 
 * stage 1
 * unit sources, 1 uA each, drawn in one row as dummy, 1, 2, 3, dummy
@@ -9,7 +9,7 @@ xpsw1 n1 out3 pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnsw1 n1 out3 pd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gm/ID 10 at 1 uA/um, table gmid_nfet_01v8_L4
 xnsrc1 pd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 43 fF MIM, sized on the extracted cell for f0 = 3.73 MHz at tt, which centres the lock window
+* 43 fF MIM, sized on the extracted cell for f0 near 3.7 MHz at tt, which centres the lock window
 * over the whole spread of f0. The detector and output wiring adds about a fifth of T0, which
 * does not follow the MIM corner.
 xcap1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
@@ -62,4 +62,8 @@ xbufn1 oscb out3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xbufp1 oscb out3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbufn2 osc oscb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbufp2 osc oscb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* switch latch phase, stage 2 inverted
+* minimum inverter: it adds about 1.5 fF to out2, which slowed f0 at tt from 3.73 to 3.66 MHz
+xearlyn early out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xearlyp early out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends incilock_ring

@@ -39,20 +39,24 @@ Rectifier
    Four cross-coupled differential-drive stages of low-threshold devices (24/0.25 um NMOS,
    48/0.35 um PMOS, 3.2 pF coupling capacitors), resonated with the coil by a MIM capacitor. The
    devices are wide so that the rectifier conducts from a small swing and stays clear of its
-   turn-on when the MIM corner detunes the tank. At 150 uW of total reader power it gives vdc of
-   1.74 V at tt with a 4 MHz ripple of 350 mV, and at least 0.60 V at every corner and crossing.
+   turn-on when the MIM corner detunes the tank. The NMOS of stages 2 to 4 sit in isolated
+   p-wells in a deep n-well tied to s3, whose junctions are estimated loads in the schematic. At
+   150 uW of total reader power it gives vdc of 1.74 V at tt with a 4 MHz ripple of about
+   340 mV, and at least 0.60 V at every corner and crossing.
 Band-pass
-   A passive RC low-pass at 15 MHz (15 kohm, 0.71 pF) and high-pass at 2.5 MHz pass the 4 MHz
+   A passive RC low-pass at 15 MHz (22.5 kohm, 0.47 pF) and high-pass at 2.5 MHz pass the 4 MHz
    ripple and reject the carriers and the slow vdc drift. The low-pass capacitor is small so that
    vdc's own capacitance stays low and vdc droops in every envelope null.
 Amplifier
    Two AC-coupled self-biased inverter stages, a squaring replica of the second stage and two
-   output inverters. Stage 1 runs in weak inversion from its own rail, fed through 300 kohm from
+   output inverters. Stage 1 runs in weak inversion from its own rail, fed through 280 kohm from
    vdd so that its current follows the resistor and not the thresholds, and sets the noise
-   (62 uV rms over 2.5 to 15 MHz at tt, referred to the band-pass output). Stage 2 gives the
-   gain, 23 to 72 times from the band-pass output over the corners. The amplifier squares 0.6 mV
+   (55 uV rms over 0.1 to 100 MHz at tt, referred to the band-pass output). A capacitor on stage
+   1's output and a small interstage capacitor narrow the band around 4 MHz, so that little noise
+   and little of the backscatter's 2 MHz component reach the replica. The gain from the band-pass
+   output to stage 2's output is 33 to 96 at 4 MHz over the corners. The amplifier squares 0.6 mV
    at the band-pass output into rail-to-rail edges under 2 ns, at least 8 times its noise, from
-   5.5 uA at tt.
+   5.7 uA at tt.
 Bias
    An NMOS and a PMOS reference of the ring's unit current source (1 uA from ibias).
 Pulse generator
@@ -63,10 +67,14 @@ Ring
    Three current-starved stages with 1 uA sources, a MIM capacitor each and a two-diode clamp, so
    the swing that sets the delay is two gate-source voltages and not vdd. A detector and an
    inverter square each stage's ramp. An NMOS with a 110 kohm source resistor R_S injects each
-   pulse into stage 2 (about 10 uA).
+   pulse into stage 2 (about 10 uA). A minimum inverter gives stage 2's output, inverted, to the
+   divider as early.
 Divider
-   A six-NAND edge-triggered flip-flop divides osc by two into clk_out, and an AND gate with a
-   driver gives bs_drive while bs_en is high.
+   A six-NAND edge-triggered flip-flop divides osc by two into clk_out. A NOR latch passes
+   clk_out's state when stage 2's output rises, one stage delay before osc falls, and an AND gate
+   with a driver gives bs_drive from it while bs_en is high. bs_drive therefore lags clk_out by
+   about 88 ns, and the switch changes state near the crest of the IM2 envelope, where each IM2
+   cycle sees it closed for about half its conduction and the cycles charge vdc alike.
 
 The bias, pulse generator, ring and divider are drawn (layout/core.py, kit device generators
 through Magic) and every figure of the core comes from the netlist extracted from their layout.

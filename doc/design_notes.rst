@@ -59,6 +59,43 @@ Ripple share with the wide rectifier
    amp_noise's figure by about 1 %, and the margin at ff_hot_low_lv fell to 7.97 against 8, so
    stage 1's supply resistor went from 330 to 300 kohm, which gives 8.09 there and 5.71 uA at tt.
 
+Well capacitance missing from the rectifier
+   The schematic carried 20 fF of wire on vdc and nothing for its wells. The NMOS of stages 2 to 4
+   need isolated p-wells in deep n-well and each PMOS pair an n-well at its own source. Their
+   junctions, estimated from a planned floor plan with the kit's junction models at tt, are now
+   capacitors in the cell (deep n-well 107 fF, each p-well 53 fF, each n-well 35 fF). As the
+   kit's junction diodes they made rect_ripple more than five times slower. With the deep n-well
+   on vdc in a first cut and then on s3, vdc's ripple share at tt fell from 42.5 % to 39.9 %
+   (rect_ripple at 0.1 ns with the pre-warped link, schematic): the n-wells on s1 to s3 cost 1.0
+   point, the deep n-well and p-wells on s3 1.2 points and stage 4's n-well on vdc 0.4 point. The
+   band-pass's low-pass now uses 22.5 kohm and 0.47 pF in place of 15 kohm and 0.71 pF at the same
+   15 MHz, which gives 43.8 %, and amp_noise's figure at ff_hot_low_lv rose by 1 % (88.0 to
+   88.9 uV with the earlier amplifier). 18.75 kohm and 0.57 pF gave 42.1 %.
+
+Chain step and the tank
+   The trapezoidal rule makes the coil and every capacitor of the tank look tan(x)/x larger,
+   x = pi 406 MHz h, which lowers the resonance by 0.54 % at the chain's 0.1 ns step. The reader
+   link now scales both coils by (x/tan x)^2 from a parameter of the deck's step (hstep), so a
+   run at 0.1 ns sees the tank near its physical frequency. rect_ripple at 0.1 ns with the
+   pre-warped link against 20 ps (schematic, well loads, the wide rectifier) gave:
+
+   ========  ==============  ===============  ===============  ===================
+   Corner    vdc (V)         ripple (mV)      bp_mv (mV)       bp_min_mv_bs (mV)
+             20 ps / 0.1 ns  20 ps / 0.1 ns   20 ps / 0.1 ns   20 ps / 0.1 ns
+   ========  ==============  ===============  ===============  ===================
+   tt        1.745 / 1.734   335.7 / 335.1    200.7 / 200.3    170.2 / 169.2
+   ss_cold   0.815 / 0.798   212.5 / 208.7    115.8 / 113.6    71.7 / 69.8
+   ff_hot    0.786 / 0.774   192.8 / 190.4    117.6 / 116.1    80.3 / 78.8
+   ========  ==============  ===============  ===============  ===================
+
+   Every figure lands within 2.6 % and on the low side, against 13 % high for vdc at ss_cold
+   without the pre-warp. The chain decks run at 0.1 ns with it, and so does rect_ripple, whose
+   runs took 100 s of CPU against 470 s at 20 ps (three at a time beside other simulations).
+   backscatter_depth keeps 20 ps: at 0.1 ns with the pre-warp it read depths 0.04 to 0.07 dB
+   deeper (3.200 against 3.149 dB at ff_hot_lv and 3.970 against 3.927 dB at ff_hot with the
+   0.77 um switch), on the side that would hide a miss, where its row at ff_hot_lv has 0.15 dB
+   left.
+
 Switch against the wide rectifier
    With the rectifier's input resistance at about 3 kohm, the 0.42/0.18 um switch gave 1.5 dB at tt.
    A 0.84/0.15 um switch gave 3.56 dB at ff, 80 C, 1.62 V with high passives, but 12.0 dB at ss,
@@ -72,21 +109,47 @@ Switch against the wide rectifier
 
 Switched cycles that the floor's sine does not cover
    With the two-stage amplifier, chain_backscatter at ss, 1.62 V, -20 C with high passives missed
-   pulses in 10 of 32 reference periods, although rect_ripple gives 2.5 mV in the switched cycles
-   there against a floor of 0.6 mV, and the same chain locked at 1.98 V with 1.43 mV. amp_floor
-   drives a steady sine, while the switched ripple alternates a large and a small cycle. The
-   stages' bias does not move (g1 averages 0.5615 V with the switch and 0.5611 V without). The
-   cause is the 2 MHz step that the switched cycles leave on vdc, which passes the 2.5 MHz
-   high-pass in part, and stage 2's output pole near 1.5 MHz, which gives 5.6 at 2 MHz against 3.2
-   at 4 MHz, so the small cycle never crosses the replica's trip point. amp_floor_bs drives that
-   shape, fitted to rect_ripple at ss_cold_high, and gives 8 of 16 edges at tt and ss_cold with
-   0.6 mV in the switched cycles. Faster
-   stage-2 variants gave 16 edges but missed the noise margin or the current row. The wide
-   rectifier keeps the switched cycles at a third of the mean or more, and the chain locks with
-   the switch running at every corner and crossing run. ``make min-power`` at 75.2 uW, 3 dB under the specified power,
-   found the same with the switch running at tt, ss_cold and ss_cold_high_hv with the narrow
-   rectifier, while chain_equal locked at all four corners run. The floor with the switched shape
-   is not a row yet (open, signoff/pending).
+   pulses in 10 of 32 reference periods, although rect_ripple gave 2.5 mV in the switched cycles
+   there against a floor of 0.6 mV. The switch then changed state at the envelope's nulls, so
+   alternate IM2 cycles charged vdc at full and at reduced power. The small cycle rode on the
+   2 MHz step that the large one leaves on vdc, which the 2.5 MHz high-pass passes in part and
+   stage 2's output pole near 1.5 MHz favours, so it never crossed the replica's trip point.
+   At 75 uW, 3 dB under the specified power, the cycles at the band-pass output were 15.7 and
+   1.3 mV at ss_cold with a step of 10 mV, and chain_backscatter missed every small cycle at
+   ss_cold, ss_cold_high and ss_cold_high_hv.
+
+Switch retimed to the envelope's crest
+   A scratch sweep of the switch drive's delay in rect_ripple at 75 uW (schematic front end, 20 ps)
+   showed where the cycles come out alike. With the drive's edges at the envelope's crest the two
+   cycles were 9.1 and 8.8 mV at ss_cold and 77 and 76 mV at tt. 10 ns after the crest they were
+   10.5 and 6.4 mV (84 and 67 mV at tt), 20 ns after 11.3 and 3.9 mV, and from 60 ns to 190 ns
+   after 11.7 and 1.0 mV. The rectifier conducts only near the crest, so the switch must change
+   state within about 15 ns of it for the cycles to match.
+
+   A divider that takes bs_drive from osc's falling edge, a quarter of clk_out's period later
+   than clk_out, put the switch's edges 57 to 68 ns after the crest at tt and ss_cold, and the
+   cycles at ss_cold stayed at 15.7 and 1.5 mV (chain_backscatter at 75 uW, extracted core). The
+   divider's latch now opens when stage 2's output rises, one stage delay (about 42 ns at lock)
+   earlier, and the ring gives that phase through a minimum inverter (early). At 75 uW the edges
+   fall 8, 19 and 43 ns after the crest at tt, ss_cold and ff_hot, the cycles are 83 and 91 mV at
+   tt, 15.0 and 12.6 mV at ss_cold and 21.0 and 12.4 mV at ff_hot, and the chain locks with the
+   switch running at tt, ss_cold, ff_hot and ff_hot_lv. At the specified power the edges fall 0
+   to 55 ns after the crest over tt, ss_cold, ff_hot, ss_cold_high_hv and ff_hot_lv, later where the
+   ring's f0 is lower, and the smallest cycle at ss_cold_high_hv rose from 18.7 to 68 mV. At
+   ss_cold_high, whose ring runs a period-2 orbit at 4 MHz, the edges wander from 57 to 90 ns
+   after the crest. The extra inverter slowed f0 at tt from 3.73 to 3.66 MHz (ring_free,
+   extracted), which was left, because the low edge at ff_hot_low_lv gains what the high edge at
+   ss_cold_high loses.
+
+   The slow crossings still miss at 75 uW. At ss_cold_high and ss_cold_high_hv the front end
+   gives cycles of only about 5 mV there, and with the switch running from the supply ramp the
+   ring did not pull in (11 and 16 pulses in 32 periods), while chain_equal at ss_cold_high_hv
+   locked at 75 uW with 4.7 mV. ``make min-power`` records where each corner stops.
+
+   With the cycles alike the switch can be deeper. 0.84 um gave 3.56 dB at ff_hot_lv but lost
+   lock at ss_cold_high at the specified power, where the edges sat 105 ns after the crest. 0.77 um
+   gives 3.16 dB at ff_hot_lv and locks at ss_cold_high (backscatter_depth at 20 ps and
+   chain_backscatter, scratch runs).
 
 Amplifier
 ---------
@@ -148,6 +211,32 @@ Replica that did not trip
    replica is a copy of stage 2. A capacitor on out2 narrowed the noise band (73 to 61 to 65 uV)
    but cost gain at ss_cold, where stage 2 runs on 0.34 uA and sets the floor, so it was left
    out.
+
+Noise over a band that the amplifier does not have
+   amp_noise first integrated out2's noise from 2.5 to 15 MHz. Over 0.1 to 100 MHz, the whole band
+   that reaches the replica, the same amplifier gave 75 to 88 uV at the band-pass output, and
+   amp_floor's 0.6 mV drive was only 6.82 times that at ff_hot_low_lv and 7.55 at ss_cold against
+   8. At ff_hot_low_lv a third of out2's noise power lay above 6 MHz, where stage 1's gain still
+   rose (7 at 4 MHz, 12 at 8 MHz), and a third below 3 MHz, where stage 2's output pole near
+   1.5 MHz gave more gain than at 4 MHz. A 0.13 pF capacitor on out1 now rolls stage 1 off above
+   about 6 MHz, and the interstage capacitor fell from 0.52 to 0.25 pF, which puts a high-pass
+   near 2.5 MHz. Both cost stage 2's phase margin, because out1's resistance in series with the
+   interstage capacitor is the zero that holds it, so stage 1's diode load was weakened (L 16 um,
+   45 nA) rather than strengthened. A 3.2 pF capacitor on vs1 and 280 kohm in place of 300 kohm
+   give stage 1 less degeneration and 0.2 uA more. The gain from the band-pass output to out2 at
+   tt is now 50 at 2 MHz, 71 at 4 MHz and 30 at 8 MHz, against 50, 52 and 41. floor_ratio is 9.19
+   to 12.9 over the three corners and five crossings, stage 2's phase margin 63.4 degrees at
+   ff_hot_low and the current 5.72 uA at tt (amp_noise, amp_loop, amp_floor, schematic with the
+   15 kohm band-pass). At ss_cold_high and ff_hot_lv, whose passives are high, the gain at 2 MHz
+   is still above that at 4 MHz (41 against 34 and 64 against 62).
+
+   Variants that failed: 0.2 pF interstage with a 0.2 pF out1 capacitor left stage 2 at 52 degrees
+   at ff_hot; 40 fF on out2 put a pole inside stage 2's loop and cut the ratio to 6.6 at the
+   high-passive crossings; 30 to 50 kohm in series with the out1 capacitor turned the roll-off into
+   a shelf (7.0 at ss_cold_high); 2.4 to 3.2 Mohm for stage 2's feedback resistor took its phase
+   margin to 40 to 48 degrees; 0.9 to 1.0 Mohm for stage 1's added more noise current than its
+   higher corner removed; and a 4 pF vs1 capacitor took stage 1's margin under 60 degrees.
+   nfet_01v8_lvt has no model at L = 24 um.
 
 Ring, pulse generator and divider
 ---------------------------------

@@ -9,7 +9,8 @@ reading of the landed schematic chain, with the crossing corners run on it, and 
 the plan for the drawn core. Rows 26 and 27 come from a reading of the plan for the model, and rows
 28 to 34 from a reading of the landed drawn core, model and logic, checked by runs of the landed
 benches. Rows 35 to 37 come from a reading of the plan for the front end's sensitivity, each
-checked by runs of the landed schematic front end. The figures in the failing cases of rows 1 to 16 are hand calculations on the plan, those
+checked by runs of the landed schematic front end, and rows 38 to 43 from a reading of the landed
+wide front end and two-stage amplifier, checked by runs of the landed benches. The figures in the failing cases of rows 1 to 16 are hand calculations on the plan, those
 of rows 17 to 25 come from the schematic benches named there, and those of rows 28 to 34 from runs
 of the landed extracted core and a clean-clone CI of the landed commit. The figures in the fixes
 come from the benches in the last column, on the extracted core where the row says so and on the
@@ -382,3 +383,58 @@ schematic otherwise.
        amplifier's edge jitter to the phase-noise estimate.
      - amp_noise_margin and crossing_amp_noise_margin, amp_floor_edges_mismatch and
        amp_floor_rise_mismatch, amp_loop and amp_startup per stage, phase_noise.
+   * - 38
+     - The amplifier had more gain at 2 MHz than at 4 MHz, and the switch changed state at the
+       envelope's nulls, so with the switch running alternate IM2 cycles differed about tenfold at
+       3 dB under the specified power. At ss_cold the small cycle (1.3 mV) rode on a 10 mV step
+       at 2 MHz, and chain_backscatter gave 16 pulses in 32 periods at 106 and 75 uW.
+     - high
+     - The divider's switch latch passes clk_out's state when stage 2's output rises, one stage
+       delay before osc falls, so the switch changes state near the envelope's crest and each IM2
+       cycle sees it for about half its conduction. At 75 uW the cycles at ss_cold are 15.0 and
+       12.6 mV, and the chain locks with the switch running at tt, ss_cold, ff_hot and ff_hot_lv.
+       The amplifier's interstage high-pass now puts its gain at 2 MHz under that at 4 MHz at
+       the three corners. The slow crossings with high passives still miss at 75 uW. With the
+       cycles alike the switch is 0.77 um wide and gives 3.16 dB at ff, 80 C, 1.62 V with high
+       passives.
+     - amp_edges_switched, lock_backscatter, crossing_lock_backscatter, crossing_backscatter_depth,
+       ``make min-power``, doc/design_notes.rst (Switch retimed to the envelope's crest).
+   * - 39
+     - amp_noise integrated the noise from 2.5 to 15 MHz, a band that the amplifier does not have.
+       Over 0.1 to 100 MHz amp_floor's 0.6 mV drive was 6.82 to 7.96 times the noise, against 8.
+     - high
+     - amp_noise integrates 0.1 to 100 MHz. A capacitor on stage 1's output and a smaller
+       interstage capacitor narrow the amplifier's band, and the ratio is 9.19 or more at the three
+       corners and five crossings (amp_noise, schematic; the CI figures are in the README).
+     - amp_noise_margin and crossing_amp_noise_margin.
+   * - 40
+     - The chain decks' 0.1 ns step lowers the tank's resonance by 0.54 %, toward the tones where
+       the MIM is low, so the chain ran on a front end up to 13 % stronger in vdc at ss_cold than
+       the circuit.
+     - medium
+     - The reader link scales its coils by (x/tan x)^2 for the deck's step. rect_ripple at 0.1 ns
+       with it lands within 2.6 % of 20 ps, on the low side, at tt, ss_cold and ff_hot, and now
+       runs at 0.1 ns. backscatter_depth keeps 20 ps.
+     - Every chain row, rect_ripple, doc/design_notes.rst (Chain step and the tank).
+   * - 41
+     - No row saw the amplifier lose a switched cycle, and crossing_lock_backscatter's reason
+       named a pending entry that did not exist.
+     - medium
+     - rect_ripple counts the amplifier's output edges in 16 IM2 cycles with the switch running
+       and the pulse generator as load, and a row holds 16. The reason text is corrected.
+     - amp_edges_switched.
+   * - 42
+     - The rectifier's n-wells, isolated p-wells and deep n-well were missing from its loads, and
+       ripple_share had less margin than they take.
+     - medium
+     - Their junctions are estimated capacitors in the cell, the deep n-well tied to s3 so that it
+       does not load vdc. The ripple share fell from 42.5 % to 39.9 % at tt, and the band-pass's
+       low-pass at 22.5 kohm and 0.47 pF gives 43.8 %.
+     - ripple_share, vdc_time_constant; held on the extracted rectifier once it is drawn.
+   * - 43
+     - The resonant capacitor's comment gave 4.10 pF of plates, while the kit's formula gives
+       4.26 pF.
+     - low
+     - The comment gives the kit's 4.26 pF and the loaded figure, 3.13 kohm in parallel with
+       4.592 pF at 406 MHz from ``python3 -m incilock.link``.
+     - The link run.

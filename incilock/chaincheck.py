@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from incilock.duty import falling_edges
 from incilock.edges import WINDOW, NoEdge, WaveformError, check_coverage, read_wrdata, rising_edges, window_edges
 from incilock.slips import judge
 
@@ -120,26 +119,6 @@ def bandpass_amplitude(time, bp, frequency=TONE_DIFFERENCE, window=WINDOW, refer
     return im2_cycles(time, bp, frequency, window, reference)[1]
 
 
-def switched_amplitude(time, bp, gate_time, gate, vdd, frequency=TONE_DIFFERENCE, window=WINDOW,
-                       reference=REFERENCE):
-    """Half the peak-to-peak of the band-pass output in each whole IM2 cycle of the window whose envelope
-    peak finds the backscatter switch gate high, in V."""
-    peaks, swings = im2_cycles(time, bp, frequency, window, reference)
-    check_coverage(gate_time, window)
-
-    # Pair each gate rise with the next fall over the whole record, so a cycle at the window's start counts
-    rises = rising_edges(gate_time, gate, vdd / 2)
-    falls = falling_edges(gate_time, gate, vdd / 2)
-    closed = np.zeros(peaks.size, dtype=bool)
-    for rise in rises:
-        later = falls[falls > rise]
-        stop = later[0] if later.size else gate_time[-1]
-        closed |= (peaks >= rise) & (peaks < stop)
-    if not closed.any():
-        raise WaveformError("no IM2 cycle in the window has its envelope peak with the switch closed")
-    return swings[closed]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge a chain run: injection pulses, clk_out slips, power and "
                                                  "band-pass amplitude.")
@@ -168,8 +147,6 @@ def main(argv=None):
         print("measuring the band-pass output", flush=True)
         time, (bp,) = read_wrdata(folder / "bp.txt")
         swings = bandpass_amplitude(time, bp)
-        if args.backscatter:
-            switched = switched_amplitude(time, bp, gate_time, gate, args.vdd)
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -179,8 +156,6 @@ def main(argv=None):
     print(f"core_uw = {power * 1e6:.3f}")
     print(f"bp_mv = {swings.min() * 1e3:.3f}")
     print(f"bp_mean_mv = {swings.mean() * 1e3:.3f}")
-    if args.backscatter:
-        print(f"bp_min_mv_bs = {switched.min() * 1e3:.3f}")
     return 0
 
 

@@ -66,7 +66,7 @@ def deck(process, temp, vdd):
 vsup vdd 0 pwl(0 0 {{tramp}} {{vdd}})
 ibias 0 ibias pwl(0 0 {{tramp}} {{iunit}})
 xbias ibias vbn vbp vdd 0 incilock_bias
-xring 0 osc vbn vbp vdd 0 incilock_ring
+xring 0 osc early vbn vbp vdd 0 incilock_ring
 cosc osc 0 3f
 .save v(osc)
 .tran 1n 6u

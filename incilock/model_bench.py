@@ -58,8 +58,8 @@ vvdd vdd 0 pwl(0 0 1u {env["vdd"]})
 iibias vdd ibias pwl(0 0 1u 1u)
 xbias ibias vbn vbp vdd 0 incilock_bias
 xpulsegen sq pulse vbn vbp vdd 0 incilock_pulsegen
-xring pulse osc vbn vbp vdd 0 incilock_ring
-xdivider osc bs_en clk_out bs_drive vdd 0 incilock_divider
+xring pulse osc early vbn vbp vdd 0 incilock_ring
+xdivider osc early bs_en clk_out bs_drive vdd 0 incilock_divider
 vbs_en bs_en 0 0
 cclk clk_out 0 100f
 xbackscatter 0 0 bs_drive 0 incilock_backscatter
@@ -265,7 +265,7 @@ def front_end_amplitude(env, folder):
     """The band-pass output's 4 MHz amplitude at the specification's reader power, switch open, in V."""
     body = f"""
 .include {ROOT / "benches" / "reader_link.spice"}
-xlink rf_p rf_n reader_link
+xlink rf_p rf_n reader_link hstep={FRONT_STEP:g}
 xrect rf_p rf_n vdc 0 incilock_rectifier
 xswitch rf_p rf_n 0 0 incilock_backscatter
 rload vdc 0 100k

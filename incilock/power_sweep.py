@@ -27,8 +27,8 @@ CONFIGS = {
 }
 CORNERS = list(CONFIGS)
 
-# Band-pass figure held against the noise floor, by bench
-AMPLITUDES = {"chain_equal": "bp_mv", "chain_backscatter": "bp_min_mv_bs"}
+# Band-pass figure held against the noise floor, by bench: the smallest IM2 cycle of the window
+AMPLITUDES = {"chain_equal": "bp_mv", "chain_backscatter": "bp_mv"}
 LABELS = {"chain_equal": "equal tones", "chain_backscatter": "switch running"}
 BENCHES = list(AMPLITUDES)
 

@@ -748,6 +748,8 @@ def draw_ring(cell):
         cell.mos("p1", name)
     for name in ("xbufn1", "xbufn2"):
         cell.mos("n1", name)
+    cell.mos("p1", "xearlyp")
+    cell.mos("n1", "xearlyn")
 
 
 def draw_divider(cell):
@@ -759,6 +761,13 @@ def draw_divider(cell):
         pull = [name for name in cell.devices if re.fullmatch(f"xp{gate}[a-c]", name)]
         for number, name in enumerate(pull):
             cell.mos("p1", name, swap=number % 2 == 0, link=number > 0)
+
+    # Draw the latch's NOR gates, parallel NMOS and series PMOS
+    for gate in "1234":
+        for number, name in enumerate((f"xl{gate}na", f"xl{gate}nb")):
+            cell.mos("n1", name, swap=number == 0, link=number > 0)
+        for number, name in enumerate((f"xl{gate}pa", f"xl{gate}pb")):
+            cell.mos("p1", name, link=number > 0)
 
     # Add the buffers and the backscatter gate
     for name in ("xo1n", "xo2n", "xgan"):

@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from incilock.chaincheck import (bandpass_amplitude, check_pulses, check_switch, main, supply_power,
-                                 switched_amplitude)
+from incilock.chaincheck import bandpass_amplitude, check_pulses, check_switch, main, supply_power
 from incilock.edges import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -141,27 +140,6 @@ def switched_ripple(first, second, open_amplitude=20e-3, offset=0.6):
     return offset + amplitude * np.cos(2 * np.pi * 4e6 * TIME)
 
 
-@pytest.mark.parametrize("first, second", [(6e-3, 9e-3), (9e-3, 6e-3)])
-def test_switched_amplitude_of_a_known_ripple(first, second):
-    swings = switched_amplitude(TIME, switched_ripple(first, second), TIME, gate(), VDD)
-    print(f"switched cycles of {first * 1e3:g} then {second * 1e3:g} mV: smallest {swings.min() * 1e3:.3f} mV "
-          f"over {swings.size} cycles")
-    assert swings.size == 15
-    assert swings.min() == pytest.approx(6e-3, rel=1e-3)
-
-
-def test_switched_amplitude_follows_the_gate_high_half():
-    swings = switched_amplitude(TIME, switched_ripple(6e-3, 6e-3), TIME, VDD - gate(), VDD)
-    print(f"gate inverted: smallest {swings.min() * 1e3:.3f} mV, the open cycles")
-    assert swings.size == 16
-    assert swings.min() == pytest.approx(20e-3, rel=1e-3)
-
-
-def test_switched_amplitude_without_a_switched_cycle_fails():
-    with pytest.raises(WaveformError, match="switch closed"):
-        switched_amplitude(TIME, ripple(10e-3, 10e-3), TIME, np.zeros_like(TIME), VDD)
-
-
 def locked_records(folder, bp=None):
     write(folder / "pulse.txt", pulses())
     write(folder / "clk_out.txt", clock())
@@ -179,13 +157,13 @@ def test_locked_run_prints_figures(tmp_path, capsys):
     assert "bp_min_mv_bs" not in out
 
 
-def test_backscatter_run_prints_the_switched_amplitude(tmp_path, capsys):
+def test_backscatter_run_prints_the_smallest_cycle(tmp_path, capsys):
     locked_records(tmp_path, switched_ripple(9e-3, 6e-3))
     write(tmp_path / "switch.txt", gate())
     assert main(["--folder", str(tmp_path), "--vdd", str(VDD), "--backscatter"]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "slips = 0" in out and "bp_mv = 6.000" in out and "bp_min_mv_bs = 6.000" in out
+    assert "slips = 0" in out and "bp_mv = 6.000" in out
 
 
 def test_run_without_a_bandpass_record_fails(tmp_path, capsys):

@@ -62,6 +62,6 @@ def test_assemblies_wire_the_plan_ports():
                 ports[words[1]] = words[2:]
     assert ports["incilock"] == ["rf_p", "rf_n", "vdc", "vdd", "vss", "ibias", "bs_en", "clk_out"]
     assert ports["incilock_core"] == ["in", "ibias", "bs_en", "clk_out", "bs_drive", "vdd", "vss"]
-    assert ports["incilock_ring"] == ["inj", "osc", "vbn", "vbp", "vdd", "vss"]
-    assert ports["incilock_divider"] == ["osc", "bs_en", "clk_out", "bs_drive", "vdd", "vss"]
+    assert ports["incilock_ring"] == ["inj", "osc", "early", "vbn", "vbp", "vdd", "vss"]
+    assert ports["incilock_divider"] == ["osc", "early", "bs_en", "clk_out", "bs_drive", "vdd", "vss"]
     assert ports["incilock_rectifier"] == ["rf_p", "rf_n", "vdc", "vss"]

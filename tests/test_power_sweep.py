@@ -29,13 +29,11 @@ def test_locked_equal_run_reads_bp_mv():
     assert run.locked and run.amplitude_mv == 2.779
 
 
-def test_locked_backscatter_run_reads_the_switched_figure():
-    text = BACKSCATTER_PREFIX + "pulses=32, edges=16, slips=0, core_uw=31.2, bp_mv=20.5, bp_mean_mv=24.1, bp_min_mv_bs=6.25"
+def test_locked_backscatter_run_reads_the_smallest_cycle():
+    text = BACKSCATTER_PREFIX + "pulses=32, edges=16, slips=0, core_uw=31.2, bp_mv=6.25, bp_mean_mv=24.1"
     run = judge("chain_backscatter", verdict(text, BACKSCATTER_PREFIX), -6.0, 37.706, 250)
     print(f"switch running: {run.detail}")
     assert run.locked and run.amplitude_mv == 6.25
-    run = judge("chain_equal", text[len(BACKSCATTER_PREFIX):], -6.0, 37.706, 250)
-    assert run.amplitude_mv == 20.5
 
 
 def test_run_with_slips_is_a_miss():
@@ -70,9 +68,9 @@ def test_run_without_a_bandpass_record_is_an_error():
         judge("chain_equal", text, -7.0, 29.928, 274)
 
 
-def test_backscatter_lock_without_its_switched_figure_is_an_error():
-    with pytest.raises(SweepError, match="bp_min_mv_bs"):
-        judge("chain_backscatter", "pulses=32, edges=16, slips=0, core_uw=31.2, bp_mv=20.5", -6.0, 37.706, 250)
+def test_backscatter_lock_without_its_bandpass_figure_is_an_error():
+    with pytest.raises(SweepError, match="bp_mv"):
+        judge("chain_backscatter", "pulses=32, edges=16, slips=0, core_uw=31.2, bp_mean_mv=20.5", -6.0, 37.706, 250)
 
 
 @pytest.mark.parametrize("stdout", ["", PREFIX + "slips=0\n" + PREFIX + "slips=0\n", "SIGNOFF ERROR: no such corner\n"])
@@ -176,7 +174,7 @@ def test_summary_and_table(tmp_path):
     print(table)
     assert summary[0].startswith("corner,bench,lock_uw,lock_dbm,miss_uw,miss_dbm")
     assert summary[1].startswith("tt,chain_equal,37.700,-14.24,34.600,-14.61,bp_mv,5.000,700,5.600,noise-limited")
-    assert "bp_min_mv_bs,7.500,,,noise floor missing" in summary[2]
+    assert "bp_mv,7.500,,,noise floor missing" in summary[2]
     assert table.startswith(".. list-table::")
     assert "     - -14.2 dBm\n     - -14.6 dBm\n     - 5.00 mV\n     - 5.60 mV\n     - noise-limited" in table
     assert "     - switch running" in table and "     - missing\n     - noise floor missing" in table
