@@ -104,8 +104,9 @@ Switch against the wide rectifier
    1.62 V with 8.6 dB). The depth spreads because the slow rectifier's conversion is steeper and
    the switch's gate drive is strongest there. A poly resistor in series with a wider switch
    removed the gate drive's share but not the rectifier's, and left 2.45 to 3.29 dB at the fast
-   corners against 7.4 to 10.7 dB at ss_cold. The switch is 0.7/0.15 um: 3.46 dB at ff_hot,
-   8.7 dB at ss_cold_high_hv, where the chain locks, and 2.77 dB at ff_hot_lv (open, signoff/pending).
+   corners against 7.4 to 10.7 dB at ss_cold. The switch was 0.7/0.15 um: 3.46 dB at ff_hot,
+   8.7 dB at ss_cold_high_hv, where the chain locked, and 2.77 dB at ff_hot_lv. With the switch
+   retimed to the envelope's crest it is 0.77/0.15 um (see Switch retimed to the envelope's crest).
 
 Switched cycles that the floor's sine does not cover
    With the two-stage amplifier, chain_backscatter at ss, 1.62 V, -20 C with high passives missed
@@ -329,22 +330,24 @@ A fixed-point reading cut the high edge
 Crossings
 ---------
 
-The shortest bench of every block was run at the five crossings with ``make crossings`` (extracted
-core, schematic front end), and lockrange at the two that hold the slowest and fastest ring. The
-figures below are from those runs. The vdc, bp_min and Depth columns come from runs of rect_ripple
-and backscatter_depth with the wide rectifier and the 0.7/0.15 um switch (commit 0de935e); the
-other columns were not rerun for it.
+The shortest bench of every block was run at the five crossings with ``make crossings`` on commit
+1423e55 (extracted core, schematic front end), and lockrange at ff_hot_low_lv. The figures below
+are from those runs, except the lock range at ss_cold_high, which comes from the core before the
+switch latch's early inverter (3.106 MHz f0 then) and was not rerun.
 
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
 Crossing           f0     W/T0   PM     Settle  Rise   vdc    bp_min  Depth   Lock
                    MHz           deg    us      ns     V      mV      dB      MHz
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
-ss_cold_high       3.106  0.943  84.3   1.39    1.21   0.598  36.4    6.22    2.251 to 4.884
-ss_cold_high_hv    3.106  0.957  72.0   1.32    0.71   0.599  22.2    8.66
-ff_hot_low         4.368  1.004  71.7   1.14    0.91   1.477  119.0   4.10
-ff_hot_low_lv      4.530  0.987  77.8   1.13    1.11   1.477  136.3   3.07    3.285 to 7.105
-ff_hot_lv          3.648  0.924  76.3   1.33    0.90   0.780  73.3    2.77
+ss_cold_high       3.058  0.932  69.1   3.05    1.20   0.586  54.2    7.35    2.251 to 4.884
+ss_cold_high_hv    3.056  0.932  66.8   2.65    0.66   0.586  47.3    10.26
+ff_hot_low         4.285  0.991  63.3   1.90    0.67   1.459  132.5   4.69
+ff_hot_low_lv      4.429  0.968  65.0   1.98    0.89   1.459  133.7   3.52    3.267 to 6.966
+ff_hot_lv          3.585  0.904  66.7   2.89    0.88   0.770  82.7    3.15
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
+
+The amplifier's noise ratio over 0.1 to 100 MHz is 9.10 to 12.75 at the crossings, and every
+crossing gives 16 amplifier edges in 16 IM2 cycles with the switch running (rect_ripple, edges_bs).
 
 The core holds its rows at every crossing. The front end's history there:
 
@@ -355,9 +358,10 @@ Rectifier at slow, cold, high MIM
    locks with 32 pulses (30.1 mV in the switched cycles).
 
 Backscatter depth at fast, hot, 1.62 V
-   The 0.42/0.18 um switch gave 2.74 dB and 2.64 dB at the two ff, 80 C, 1.62 V crossings. The
-   0.7/0.15 um switch with the wide rectifier gives 3.07 dB with low passives and 2.77 dB with
-   high ones (see Switch against the wide rectifier).
+   The 0.42/0.18 um switch gave 2.74 dB and 2.64 dB at the two ff, 80 C, 1.62 V crossings, and the
+   0.7/0.15 um switch with the wide rectifier 3.07 dB with low passives and 2.77 dB with high ones
+   (see Switch against the wide rectifier). With the switch retimed to the envelope's crest the
+   0.77/0.15 um switch gives 3.52 and 3.15 dB.
 
 Benches
 -------
