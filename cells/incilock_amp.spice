@@ -6,19 +6,19 @@
 xcin g1 in sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.52 pF, input stays near the band-pass's 0.5 pF allowance
 
 * stage 1 supply
-xrs vdd vs1 vss sky130_fd_pr__res_high_po w=0.35 l=280  ; 280 kohm sets stage 1's current from the drop across it, 2.8 uA at tt, as much as the 6 uA current row leaves
+xrs vdd vs1 vss sky130_fd_pr__res_high_po w=0.35 l=280  ; 280 kohm sets stage 1's current from the drop across it, as much as the 6 uA current row leaves
 xcs vs1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 12 kohm at 4 MHz, so that xg1p keeps most of its gm, and still charges within the start-up budget
 
 * stage 1, low-noise gain
 xg1n out1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; gm/ID 20 at 2.8 uA, weak inversion for gm per uA, table gmid_nfet_01v8_lvt_L0p5
 xg1p out1 g1 vs1 vs1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gm/ID 15, half the nfet's thermal noise per uS in the kit's models
-xl1n out1 out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; diode load of 45 nA, lowers the DC gain so that the bias loop crosses below 3 MHz at ss_cold
-* Keep this diode weak. out1's resistance in series with xcc2 gives stage 2's loop the zero that holds its phase margin.
-xrf1 out1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=1200  ; 1.2 Mohm, loop crossing 1.5 to 2.9 MHz, its noise referred to the input rises as 1/f below the band
-xco1 out1 vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  ; 0.13 pF holds stage 1's gain flat to 8 MHz instead of rising, larger costs both loops' phase margin at ff_hot
+xl1n out1 out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; diode load of about 45 nA, lowers the DC gain of the bias loop
+xrf1 out1 g1 vss sky130_fd_pr__res_high_po w=0.35 l=1200  ; 1.2 Mohm, loop crossing 1.4 to 4.3 MHz at tt, ss_cold and ff_hot with at least 76 degrees of margin
 
 * interstage coupling
-xcc2 g2 out1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; 0.25 pF cuts the gain below the band through stage 2's input, smaller leaves stage 2's loop under 60 degrees at ff_hot_low
+xcc2 g2 out1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.52 pF against stage 2's 29 fF of gate capacitance
+* A smaller coupling capacitor or a capacitor on out1 narrows the noise band, but either broke lock
+* with the switch running at the slow crossings with high passives (design notes).
 
 * stage 2, gain on the full supply
 xg2n out2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 1.15 uA at VGS 0.87 V, same device as xsn so that the replica trips at this bias

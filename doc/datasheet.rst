@@ -51,12 +51,10 @@ Amplifier
    Two AC-coupled self-biased inverter stages, a squaring replica of the second stage and two
    output inverters. Stage 1 runs in weak inversion from its own rail, fed through 280 kohm from
    vdd so that its current follows the resistor and not the thresholds, and sets the noise
-   (55 uV rms over 0.1 to 100 MHz at tt, referred to the band-pass output). A capacitor on stage
-   1's output and a small interstage capacitor narrow the band around 4 MHz, so that little noise
-   and little of the backscatter's 2 MHz component reach the replica. The gain from the band-pass
-   output to stage 2's output is 33 to 96 at 4 MHz over the corners. The amplifier squares 0.6 mV
-   at the band-pass output into rail-to-rail edges under 2 ns, at least 8 times its noise, from
-   5.7 uA at tt.
+   (71 uV rms over 0.1 to 100 MHz at tt, referred to the band-pass output). Stage 2 gives the
+   gain, 28 to 87 times from the band-pass output at 4 MHz over the corners. The amplifier squares
+   0.6 mV at the band-pass output into rail-to-rail edges under 2 ns, at least 8 times its noise at
+   tt, ss_cold and ff_hot, from 5.8 uA at tt.
 Bias
    An NMOS and a PMOS reference of the ring's unit current source (1 uA from ibias).
 Pulse generator

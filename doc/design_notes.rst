@@ -142,10 +142,17 @@ Switch retimed to the envelope's crest
    extracted), which was left, because the low edge at ff_hot_low_lv gains what the high edge at
    ss_cold_high loses.
 
-   The slow crossings still miss at 75 uW. At ss_cold_high and ss_cold_high_hv the front end
-   gives cycles of only about 5 mV there, and with the switch running from the supply ramp the
-   ring did not pull in (11 and 16 pulses in 32 periods), while chain_equal at ss_cold_high_hv
-   locked at 75 uW with 4.7 mV. ``make min-power`` records where each corner stops.
+   These runs used the two-stage amplifier as it was before this change. With the landed cells
+   (the amplifier with stage 1's new bias, the 0.77 um switch) chain_backscatter at 75 uW locks at
+   tt, ss_cold, ff_hot and ff_hot_lv, and misses at ss_cold_high, ss_cold_high_hv, ff_hot_low and
+   ff_hot_low_lv. There the loop settles with one injection pulse every 500 ns and the switch's
+   edges 50 to 75 ns after the crest, so the cycles differ four- to fivefold and keep it there,
+   also when bs_en rises only at 4 us, after the clock has locked. A latch opened by the squared
+   tone's falling edge instead of the ring put the edges between 20 ns before and 33 ns after the
+   crest at tt, ss_cold, ff_hot and three crossings, less spread than from the ring,
+   but each IM2 cycle's first half then alternates between switched and open, the injection
+   pulses' spacing alternated by up to 0.24 of a cycle, and the chain lost lock at ss_cold_high
+   and ss_cold_high_hv at the specified power (scratch runs with the narrowed amplifier).
 
    With the cycles alike the switch can be deeper. 0.84 um gave 3.56 dB at ff_hot_lv but lost
    lock at ss_cold_high at the specified power, where the edges sat 105 ns after the crest. 0.77 um
@@ -219,25 +226,28 @@ Noise over a band that the amplifier does not have
    amp_floor's 0.6 mV drive was only 6.82 times that at ff_hot_low_lv and 7.55 at ss_cold against
    8. At ff_hot_low_lv a third of out2's noise power lay above 6 MHz, where stage 1's gain still
    rose (7 at 4 MHz, 12 at 8 MHz), and a third below 3 MHz, where stage 2's output pole near
-   1.5 MHz gave more gain than at 4 MHz. A 0.13 pF capacitor on out1 now rolls stage 1 off above
-   about 6 MHz, and the interstage capacitor fell from 0.52 to 0.25 pF, which puts a high-pass
-   near 2.5 MHz. Both cost stage 2's phase margin, because out1's resistance in series with the
-   interstage capacitor is the zero that holds it, so stage 1's diode load was weakened (L 16 um,
-   45 nA) rather than strengthened. A 3.2 pF capacitor on vs1 and 280 kohm in place of 300 kohm
-   give stage 1 less degeneration and 0.2 uA more. The gain from the band-pass output to out2 at
-   tt is now 50 at 2 MHz, 71 at 4 MHz and 30 at 8 MHz, against 50, 52 and 41. floor_ratio is 9.19
-   to 12.9 over the three corners and five crossings, stage 2's phase margin 63.4 degrees at
-   ff_hot_low and the current 5.72 uA at tt (amp_noise, amp_loop, amp_floor, schematic with the
-   15 kohm band-pass). At ss_cold_high and ff_hot_lv, whose passives are high, the gain at 2 MHz
-   is still above that at 4 MHz (41 against 34 and 64 against 62).
+   1.5 MHz gave more gain than at 4 MHz.
 
-   Variants that failed: 0.2 pF interstage with a 0.2 pF out1 capacitor left stage 2 at 52 degrees
-   at ff_hot; 40 fF on out2 put a pole inside stage 2's loop and cut the ratio to 6.6 at the
-   high-passive crossings; 30 to 50 kohm in series with the out1 capacitor turned the roll-off into
-   a shelf (7.0 at ss_cold_high); 2.4 to 3.2 Mohm for stage 2's feedback resistor took its phase
-   margin to 40 to 48 degrees; 0.9 to 1.0 Mohm for stage 1's added more noise current than its
-   higher corner removed; and a 4 pF vs1 capacitor took stage 1's margin under 60 degrees.
-   nfet_01v8_lvt has no model at L = 24 um.
+   A 0.13 pF capacitor on out1 (a roll-off near 6 MHz) and an interstage capacitor of 0.25 pF in
+   place of 0.52 pF (a high-pass near 2.5 MHz) narrowed the band, and with a weaker diode load on
+   out1 (L 16 um, about 45 nA), 3.2 pF on vs1 and 280 kohm in place of 300 kohm the ratio was 9.1
+   to 12.9 at the three corners and five crossings. That amplifier broke lock with the switch
+   running at the specified power at ss_cold_high and ss_cold_high_hv (CI of commit 4cd5781 and
+   scratch runs of chain_backscatter): the injection pulses' spacing alternated by up to 0.17 of a
+   cycle against 0.09 with the wide amplifier, and the slowest ring could not follow it. Each
+   narrowing element alone broke it too: the out1 capacitor gave ratios of 8.32 at ff_hot_low_lv
+   and the smaller interstage capacitor 8.25, and both lost lock there. The amplifier keeps its
+   wide band with the bias changes alone (L 16 um diode, 3.2 pF, 280 kohm), which give 8.10 to
+   8.48 at tt, ss_cold and ff_hot, 5.79 uA at tt, and lock with the switch running at every corner
+   and crossing, but 7.26 to 7.80 at the three fast, hot crossings (open, signoff/pending).
+
+   Other variants, with the narrowed band: 0.2 pF interstage with a 0.2 pF out1 capacitor left
+   stage 2 at 52 degrees at ff_hot; 40 fF on out2 put a pole inside stage 2's loop and cut the
+   ratio to 6.6 at the high-passive crossings; 30 to 50 kohm in series with the out1 capacitor
+   turned the roll-off into a shelf (7.0 at ss_cold_high); 2.4 to 3.2 Mohm for stage 2's feedback
+   resistor took its phase margin to 40 to 48 degrees; 0.9 to 1.0 Mohm for stage 1's added more
+   noise current than its higher corner removed; and a 4 pF vs1 capacitor took stage 1's margin
+   under 60 degrees. nfet_01v8_lvt has no model at L = 24 um.
 
 Ring, pulse generator and divider
 ---------------------------------
@@ -330,24 +340,27 @@ A fixed-point reading cut the high edge
 Crossings
 ---------
 
-The shortest bench of every block was run at the five crossings with ``make crossings`` on commit
-1423e55 (extracted core, schematic front end), and lockrange at ff_hot_low_lv. The figures below
-are from those runs, except the lock range at ss_cold_high, which comes from the core before the
-switch latch's early inverter (3.106 MHz f0 then) and was not rerun.
+The shortest bench of every block was run at the five crossings with ``make crossings`` (extracted
+core, schematic front end), ring_free, pulse_width and backscatter_depth on commit 1423e55 and the
+amplifier and rectifier benches again with the landed amplifier, and lockrange at ff_hot_low_lv.
+The figures below are from those runs, except the lock range at ss_cold_high, which comes from the
+core before the switch latch's early inverter (3.106 MHz f0 then) and was not rerun. The settle
+column comes from amp_startup runs of the landed amplifier in a scratch copy.
 
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
 Crossing           f0     W/T0   PM     Settle  Rise   vdc    bp_min  Depth   Lock
                    MHz           deg    us      ns     V      mV      dB      MHz
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
-ss_cold_high       3.058  0.932  69.1   3.05    1.20   0.586  54.2    7.35    2.251 to 4.884
-ss_cold_high_hv    3.056  0.932  66.8   2.65    0.66   0.586  47.3    10.26
-ff_hot_low         4.285  0.991  63.3   1.90    0.67   1.459  132.5   4.69
-ff_hot_low_lv      4.429  0.968  65.0   1.98    0.89   1.459  133.7   3.52    3.267 to 6.966
-ff_hot_lv          3.585  0.904  66.7   2.89    0.88   0.770  82.7    3.15
+ss_cold_high       3.058  0.932  75.9   3.25    1.14   0.586  51.0    7.35    2.251 to 4.884
+ss_cold_high_hv    3.056  0.932  74.0   3.02    0.68   0.586  46.1    10.26
+ff_hot_low         4.285  0.991  72.1   2.09    0.70   1.459  132.2   4.69
+ff_hot_low_lv      4.429  0.968  73.3   2.29    0.93   1.459  133.4   3.52    3.267 to 6.966
+ff_hot_lv          3.585  0.904  77.2   3.39    0.88   0.770  81.7    3.15
 =================  =====  =====  =====  ======  =====  =====  ======  ======  =====
 
-The amplifier's noise ratio over 0.1 to 100 MHz is 9.10 to 12.75 at the crossings, and every
-crossing gives 16 amplifier edges in 16 IM2 cycles with the switch running (rect_ripple, edges_bs).
+The amplifier's noise ratio over 0.1 to 100 MHz is 9.45 and 9.94 at the slow crossings and 7.26 to
+7.80 at the three fast, hot ones (open, signoff/pending), and every crossing gives 16 amplifier
+edges in 16 IM2 cycles with the switch running (rect_ripple, edges_bs).
 
 The core holds its rows at every crossing. The front end's history there:
 

@@ -393,10 +393,10 @@ schematic otherwise.
        delay before osc falls, so the switch changes state near the envelope's crest and each IM2
        cycle sees it for about half its conduction. At 75 uW the cycles at ss_cold are 15.0 and
        12.6 mV, and the chain locks with the switch running at tt, ss_cold, ff_hot and ff_hot_lv.
-       The amplifier's interstage high-pass now puts its gain at 2 MHz under that at 4 MHz at
-       the three corners. The slow crossings with high passives still miss at 75 uW. With the
-       cycles alike the switch is 0.77 um wide and gives 3.16 dB at ff, 80 C, 1.62 V with high
-       passives.
+       A narrower amplifier band, which would also cut the 2 MHz step, broke lock with the switch
+       at the slow crossings (row 39), so the amplifier keeps its band. The crossings miss at
+       75 uW with the switch running (open in signoff/pending). With the cycles alike the switch is
+       0.77 um wide and gives 3.15 dB at ff, 80 C, 1.62 V with high passives.
      - amp_edges_switched, lock_backscatter, crossing_lock_backscatter, crossing_backscatter_depth,
        ``make min-power``, doc/design_notes.rst (Switch retimed to the envelope's crest).
    * - 39
@@ -404,8 +404,10 @@ schematic otherwise.
        Over 0.1 to 100 MHz amp_floor's 0.6 mV drive was 6.82 to 7.96 times the noise, against 8.
      - high
      - amp_noise integrates 0.1 to 100 MHz. A capacitor on stage 1's output and a smaller
-       interstage capacitor narrow the amplifier's band, and the ratio is 9.19 or more at the three
-       corners and five crossings (amp_noise, schematic; the CI figures are in the README).
+       interstage capacitor narrowed the band to a ratio of 9.1 or more everywhere, but broke lock
+       with the switch running at the slow crossings with high passives, so stage 1's bias was
+       changed instead: 8.10 or more at tt, ss_cold and ff_hot, 7.26 to 7.80 at the three fast,
+       hot crossings (open in signoff/pending, with the records).
      - amp_noise_margin and crossing_amp_noise_margin.
    * - 40
      - The chain decks' 0.1 ns step lowers the tank's resonance by 0.54 %, toward the tones where
