@@ -41,8 +41,8 @@ Rectifier
    devices are wide so that the rectifier conducts from a small swing and stays clear of its
    turn-on when the MIM corner detunes the tank. The NMOS of stages 2 to 4 sit in isolated
    p-wells in a deep n-well tied to s3, whose junctions are estimated loads in the schematic. At
-   150 uW of total reader power it gives vdc of 1.74 V at tt with a 4 MHz ripple of about
-   340 mV, and at least 0.60 V at every corner and crossing.
+   150 uW of total reader power it gives vdc of 1.72 V at tt, whose 4 MHz component has an
+   amplitude of 367 mV, and at least 0.58 V at every corner and crossing.
 Band-pass
    A passive RC low-pass at 15 MHz (22.5 kohm, 0.47 pF) and high-pass at 2.5 MHz pass the 4 MHz
    ripple and reject the carriers and the slow vdc drift. The low-pass capacitor is small so that
@@ -90,13 +90,13 @@ a 50 kohm R_S with a 65 ns pulse, and drew 6.8 uW. On SKY130 three things change
   the amplifier's PMOS use the kit's low-threshold devices.
 * With a full 1.8 V swing the ring's frequency would follow vdd. Each stage is clamped to two
   gate-source voltages, which rise where the MIM capacitor falls, so f0 stays within
-  3.11 to 4.53 MHz over every corner and crossing.
+  3.06 to 4.43 MHz over every corner and crossing.
 * A pulse generator whose delay cells copy the ring's stage keeps the pulse near T0 at every
   corner, which the lock range depends on.
 
-The cost is power and margin. The core draws 31.2 uW at tt against 6.8 uW, and the lock window of
-about 0.72 to 1.57 f0 must hold 3.6 to 4.4 MHz at both ends of the f0 spread, which leaves 9 % at
-the low edge at the worst crossing (3.28 MHz against 3.6 MHz, lockrange at ff_hot_low_lv).
+The cost is power and margin. The core draws 33.4 uW at tt against 6.8 uW, and the lock window of
+about 0.72 to 1.57 f0 must hold 3.6 to 4.4 MHz at both ends of the f0 spread, which leaves 10 % at
+the low edge at the worst crossing (3.23 MHz against 3.6 MHz, lockrange at ff_hot_low_lv).
 
 Ports
 -----
@@ -115,7 +115,7 @@ Ports
      - Coil terminals (33.5 nH, Q 18.5)
    * - vdc
      - out
-     - about 1.0 V at tt
+     - 1.72 V at tt, at least 0.58 V at every corner and crossing (100 kohm and 1 pF)
      - Rectified supply. Keep its load within 100 kohm and 1 pF, because the 4 MHz ripple that
        the clock locks to exists only while vdc recharges on every IM2 cycle. A regulator's
        storage capacitor must sit behind an isolating element.
@@ -200,8 +200,10 @@ Power balance
 The core must have its own supply. At 150 uW of reader power the rectifier delivers less DC
 power into its 100 kohm load than the amplifier, pulse generator, ring and divider draw from vdd,
 at every corner, so vdc cannot run the core. vdc is the tag's harvested supply for a regulator
-elsewhere. The core's figures come from the CI run named under Results, and the rectifier's from
-rect_ripple runs of commit 0de935e.
+elsewhere. The figures come from the CI run named under Results. The core's power, here and under
+Results, and the amplifier's current are drawn with the reader's tones present. Without an IM2
+tone, as whenever the reader pauses, the amplifier's squaring replica and output inverters rest
+at their trip points and the core draws more.
 
 .. list-table::
    :header-rows: 1
@@ -212,30 +214,30 @@ rect_ripple runs of commit 0de935e.
      - DC power into 100 kohm (rect_ripple, schematic)
      - vdc (rect_ripple)
    * - tt
-     - 31.2 uW
-     - 30.9 uW
-     - 1.74 V
+     - 33.4 uW
+     - 30.4 uW
+     - 1.72 V
    * - ss_cold
-     - 22.4 uW
-     - 6.97 uW
-     - 0.82 V
+     - 24.8 uW
+     - 6.60 uW
+     - 0.79 V
    * - ff_hot
-     - 46.2 uW
-     - 6.31 uW
-     - 0.78 V
+     - 43.8 uW
+     - 6.16 uW
+     - 0.77 V
 
 Results
 -------
 
 Each figure is the worst over the corners named, from ``.ci/run`` in a clean clone of commit
-9744575, unless the Run column names a make target. The amplifier's rows and the band-pass
-output come from the clean-clone CI of commit bfd21cb, which brought the two-stage amplifier and
-did not end green (README, Run time); the other rows were not updated from it. The Kind column says whether it comes from
-the model, the schematic or the extracted layout.
+80abbd2, unless the Run column names a make target or another run. The rows marked commit 9744575
+come from runs of the core before the switch latch's inverter was added to the ring (f0 3.73
+against 3.66 MHz at tt) and were not rerun. The Kind column says whether a figure comes from the
+model, the schematic or the extracted layout.
 
 The lock-range search steps outwards from 4 MHz in 40 kHz steps to 3.6 and 4.4 MHz, and at tt,
 ss_cold and ff_hot on to the stretch rows' 3.2 and 4.8 MHz in steps of at most 2 %. Beyond those it
-jumps to the edge that the measured f0 predicts and bisects it to 10 kHz, so a printed edge under
+jumps to the edge that the measured f0 predicts and bisects it to 40 kHz, so a printed edge under
 3.2 MHz or over 4.8 MHz is the edge of the lock region next to the prediction, and the span
 between was not stepped in CI. The mismatch samples and the crossing stop their steps at 3.6 and
 4.4 MHz, because they hold no stretch row. ``make lockmap`` steps the whole span at the three
@@ -253,66 +255,72 @@ corners.
      - Kind
    * - Lock with equal tones, tones 6 dB apart, switch running (slips from 8 to 16 us)
      - 0
-     - every corner
+     - every corner, and ss_cold_high_hv with the switch
      - 0
      - chain_equal, chain_unequal, chain_backscatter
      - extracted core, schematic front end
    * - Power of amplifier, pulse generator, ring, divider and ibias
-     - 31.2 uW
+     - 33.4 uW
      - tt
      - at most 40 uW
      - chain_equal
      - extracted core, schematic amplifier
    * - Lock range, square-wave drive
-     - 2.76 to 5.67 MHz
+     - 2.72 to 5.56 MHz
      - ss_cold, ff_hot
      - 3.6 to 4.4 MHz
      - lockrange
      - extracted
    * - Lock range, 5 mismatch samples at ss_cold and at ff_hot
-     - 2.88 to 5.69 MHz
+     - 2.85 to 5.55 MHz
      - ss_cold, ff_hot
      - 3.6 to 4.4 MHz
      - lockrange
      - extracted
-   * - Lock range at the five crossings
+   * - Lock range at the crossing with the least margin
+     - 3.23 to 6.95 MHz
+     - ff_hot_low_lv
+     - 3.6 to 4.4 MHz
+     - lockrange
+     - extracted
+   * - Lock range at the five crossings (commit 9744575)
      - 2.24 to 3.28 and 4.87 to 7.11 MHz
      - ss_cold_high_hv, ff_hot_low_lv
      - 3.6 to 4.4 MHz
      - make crossing-lockrange
      - extracted
-   * - Lock range, 5 mismatch samples at ff_hot_low_lv
+   * - Lock range, 5 mismatch samples at ff_hot_low_lv (commit 9744575)
      - 3.250 to 3.427 and 7.134 to 7.441 MHz
      - ff_hot_low_lv
      - 3.6 to 4.4 MHz
      - make crossing-mismatch
      - extracted
-   * - Holes in the lock map, 2 % steps from below the low edge to above the high edge
+   * - Holes in the lock map, 2 % steps from below the low edge to above the high edge (commit 9744575)
      - none
      - tt, ss_cold, ff_hot
      - none
      - make lockmap
      - extracted
    * - clk_out duty cycle at 3.6 and 4.4 MHz
-     - 49.9 to 50.4 %
-     - tt, ss_cold
+     - 49.9 to 50.6 %
+     - ss_cold, tt
      - 45 to 55 %
      - lockrange
      - extracted
    * - The same at the five crossings
-     - 46.8 to 50.5 %
-     - ss_cold_high, ff_hot_low_lv
+     - 50.2 to 52.9 %
+     - ff_hot_low, ss_cold_high
      - 45 to 55 %
      - duty, lockrange
      - extracted
    * - Model's edges against the transistor edges, share of the width
-     - 0.9 % and 4.2 %
+     - 0.96 % and 5.86 %
      - tt
      - at most 10 %
      - model
      - model against extracted
    * - Model's window
-     - 2.67 to 5.73 MHz
+     - 2.64 to 5.57 MHz
      - tt
      - 3.6 to 4.4 MHz
      - phase_response
@@ -324,31 +332,31 @@ corners.
      - model
      - model
    * - Period jitter of the free-running ring
-     - 240 ps
+     - 242 ps
      - tt
      - none
      - model
      - model estimate from .noise
    * - clk_out phase noise at 10 kHz, locked
-     - -104.4 dBc/Hz
+     - -105.3 dBc/Hz
      - tt
      - stretch, at most -90 dBc/Hz
      - model
      - model estimate from .noise
    * - Free-running ring frequency
-     - 3.73 MHz
+     - 3.66 MHz
      - tt
      - 3.6 to 3.9 MHz
      - ring_free
      - extracted
    * - Free-running ring frequency over corners and crossings
-     - 3.11 to 4.53 MHz
+     - 3.06 to 4.43 MHz
      - ss_cold_high_hv, ff_hot_low_lv
      - 2.8 to 5.0 MHz
      - ring_free
      - extracted
    * - Pulse width over stage delay T0, corners and crossings
-     - 0.92 to 1.04
+     - 0.90 to 1.02
      - ff_hot_lv, ss_cold
      - 0.8 to 1.25
      - pulse_width
@@ -372,64 +380,71 @@ corners.
      - signoff/core.toml
      - layout
    * - Amplifier bias loop phase margin, each stage
-     - 74.5 deg
-     - ff_hot
+     - 73.2 deg
+     - tt
      - at least 60 deg
      - amp_loop
      - schematic
    * - Amplifier settling from the supply ramp, each stage
-     - 2.96 us
+     - 3.08 us
      - ff_hot
      - at most 4 us
      - amp_startup
      - schematic
    * - Amplifier edges from 0.6 mV at the band-pass output, and in 5 mismatch samples
-     - 16 of 16, rise 1.45 ns (1.66 ns in the samples)
+     - 16 of 16, rise 1.31 ns (1.43 ns in the samples)
      - ss_cold
      - 16, at most 2 ns
      - amp_floor
      - schematic, extracted load
-   * - amp_floor's drive over the noise from 2.5 to 15 MHz at the band-pass output
-     - 9.08 (8.05 at ff_hot_low_lv)
-     - ss_cold
+   * - amp_floor's drive over the noise from 0.1 to 100 MHz at the band-pass output
+     - 8.10 (7.26 at ff_hot_low_lv, open)
+     - ff_hot
      - at least 8
      - amp_noise
      - schematic
-   * - Amplifier supply current
-     - 5.51 uA
+   * - Amplifier supply current, 0.6 mV at 4 MHz at the band-pass output
+     - 5.80 uA
      - tt
      - at most 6 uA
      - amp_floor
      - schematic
-   * - Band-pass output in switched backscatter cycles
-     - 9.19 mV
+   * - Amplifier edges in 16 IM2 cycles with the switch running
+     - 16
+     - every corner
+     - 16
+     - rect_ripple
+     - schematic, extracted load
+   * - Smallest IM2 cycle at the band-pass output with the switch running
+     - 68.4 mV (46.1 mV at ss_cold_high_hv, ``make crossings``)
      - ss_cold
      - at least 6 mV
      - rect_ripple
      - schematic
-   * - 4 MHz ripple on vdc, switch open
-     - 212 mV (45 % of vdc)
+   * - Amplitude of vdc's 4 MHz component, and its peak-to-peak swing in an IM2 cycle as a share
+       of vdc, switch open
+     - 367 mV, 43.7 %
      - tt
      - at least 200 mV and 40 %
      - rect_ripple
      - schematic
    * - vdc time constant with 100 kohm and 1 pF
-     - 0.21 us
-     - ss_cold
+     - 0.17 us
+     - ff_hot
      - at most 0.45 us
      - rect_ripple
      - schematic
-   * - Backscatter depth, switch held
-     - 3.10 dB
+   * - Backscatter depth, the rectifier's input power with the switch held open over held shut
+     - 3.93 dB (3.15 dB at ff_hot_lv)
      - ff_hot
      - at least 3.0 dB
      - backscatter_depth
      - schematic
-   * - Lowest total reader power that locks
-     - 106 uW
-     - ss_cold
-     - 150 uW given
-     - make min-power
+   * - Lock 3 dB under the specified power, switch running
+     - locks at tt, ss_cold, ff_hot, ff_hot_lv
+     - four crossings miss
+     - aim, no row
+     - chain_backscatter, single runs
      - extracted core, schematic front end
    * - Divider logic: bench failures, unknowns after reset
      - 0, 0
@@ -491,29 +506,29 @@ and 4.4 MHz read it, so the planted weak-injection fault reruns only that bench.
    :header-rows: 1
    :widths: 44 18 38
 
-   * - Figure at tt (model bench, CI run of commit 9744575)
+   * - Figure at tt (model bench, CI run of commit 80abbd2)
      - Value
      - Kind and run
    * - Free-running ring f0, stage delay T0
-     - 3.722 MHz, 44.8 ns
+     - 3.662 MHz, 45.5 ns
      - extracted core, model bench
    * - Model's lock-range edges
-     - 2.673 to 5.728 MHz
+     - 2.641 to 5.569 MHz
      - model, from the extracted core's phase response
    * - Transistor edges searched from them
-     - 2.700 to 5.860 MHz
+     - 2.670 to 5.750 MHz
      - extracted core, model bench
    * - Distance of the model's edges, share of the transistor width
-     - 0.9 % and 4.2 %
+     - 0.96 % and 5.86 %
      - model against extracted core (limit 10 %)
    * - Lock time at 4 MHz from half a cycle off the locked phase
      - 1.25 us
      - model
    * - Period jitter of the free-running ring
-     - 240 ps
+     - 242 ps
      - model estimate from .noise
    * - clk_out phase noise at 10 kHz, locked
-     - -104.4 dBc/Hz
+     - -105.3 dBc/Hz
      - model estimate from .noise (stretch row -90 dBc/Hz)
 
 The lock-range search of the ``lockrange`` bench covers the interior of the window, so the model
@@ -545,7 +560,9 @@ drain currents. The estimate rests on these assumptions.
   amplitude from a 3 us run of the front end at 150 uW with the switch open. The pulses are
   taken as independent, so the injection carries white phase noise of 2 (2 pi f sigma_t)^2 / f
   in rad^2/Hz, which the locked ring follows through (1 - lambda)^2 / abs(1 - lambda z^-1)^2.
-  It adds to the ring's own noise in power.
+  It adds to the ring's own noise in power. The band is narrower than the 0.1 to 100 MHz of
+  amp_noise, which gives about 18 % more noise at tt, and the amplifier's share lies 37 dB under
+  the ring's, so the estimate does not move.
 
 .. image:: phase_noise.png
    :alt: Estimated phase noise of clk_out, free-running and locked
@@ -593,85 +610,33 @@ Known limits
 ------------
 
 * vdc depends on the MIM corner, because the corner detunes the coil's tank by about 5.5 % while
-  the link keeps its tt match. vdc is 1.74 V at tt, 0.82 V at ss_cold, 0.78 V at ff_hot and
-  0.60 V at the slow crossings with high passives (rect_ripple, schematic, commit 0de935e).
-* The backscatter depth spreads over the corners, from 3.46 dB at ff_hot to 8.7 dB at ss,
-  1.98 V, -20 C with high passives, because the slow rectifier converts more steeply and the
-  switch's gate drive is strongest there. At ff, 80 C, 1.62 V with high passives it is 2.77 dB
-  against 3 dB. A wider switch that reaches 3 dB there gives 12 dB at the slow corner, where the
-  switched IM2 cycles fall so far under the others that the amplifier misses them.
+  the link keeps its tt match. vdc is 1.72 V at tt, 0.79 V at ss_cold, 0.77 V at ff_hot and
+  0.59 V at the slow crossings with high passives (rect_ripple, schematic, at 0.1 ns with the
+  pre-warped link, which reads up to 2.6 % low against 20 ps).
+* The backscatter depth spreads over the corners, from 3.15 dB at ff, 80 C, 1.62 V with high
+  passives to 10.3 dB at ss, 1.98 V, -20 C with high passives, because the slow rectifier converts
+  more steeply and the switch's gate drive is strongest there. The power that the tag draws from
+  the reader changes much less than this depth between the two states of the switch.
+* The switch is timed from the ring's second stage, so its edges sit closer to the envelope's
+  crest the nearer f0 is to 4 MHz: 0 to 55 ns after it at the specified power over the corners and
+  crossings, later where f0 is lower. With equal halves the IM2 cycles charge vdc alike, but the
+  injection pulses' spacing still alternates by about a tenth of a cycle, which the slowest ring
+  must follow.
+* The amplifier's drive of 0.6 mV is 8.10 times its noise over 0.1 to 100 MHz at ff_hot but only
+  7.26 to 7.80 times at the three fast, hot crossings. A narrower amplifier band met the ratio
+  there but broke lock with the switch running at the slow crossings (design notes).
 * At the slow, cold crossings with high passives, a 4.4 MHz drive makes the ring alternate its
-  periods (by 27 to 32 ns, ``duty`` bench), which the divider turns into a clk_out duty cycle of
-  46.8 to 47.2 %, while clk_out's rising edges stay on the grid. Which half of clk_out gets the
-  short period depends on the divider's state when the orbit settles, so a run with another
-  solver gave the mirror figure, 53.3 %.
-* Sensitivity. ``make min-power`` (extracted core, schematic front end) starts 3 dB under the
-  specified 150 uW, steps down 3 dB at a time and bisects to 1 dB, with equal tones
-  (chain_equal) and with the switch running (chain_backscatter). It has not been run with the
-  wide rectifier yet. For the narrow rectifier (commit bfd21cb) it was run at
-  tt, ss_cold, ff_hot and ss_cold_high_hv and stopped after its first level, 75.2 uW
-  (-11.2 dBm), so the lowest locking powers are not found yet and the other four crossings were
-  not run. The band-pass amplitude is the smallest half peak-to-peak over the window's IM2
-  cycles (the switched cycles with the switch running), and the noise floor is 8 times the
-  amplifier's noise from amp_noise at the same corner.
-
-  .. list-table::
-     :header-rows: 1
-     :widths: 18 18 30 17 17
-
-     * - Corner
-       - Drive
-       - At 75.2 uW (-11.2 dBm)
-       - Band-pass amplitude
-       - Noise floor
-     * - tt
-       - equal tones
-       - locks
-       - 29.86 mV
-       - 0.50 mV
-     * - tt
-       - switch running
-       - misses (15 of 32 periods without a pulse)
-       -
-       - 0.50 mV
-     * - ss_cold
-       - equal tones
-       - locks
-       - 0.91 mV
-       - 0.53 mV
-     * - ss_cold
-       - switch running
-       - misses (14 of 32 periods without a pulse)
-       -
-       - 0.53 mV
-     * - ff_hot
-       - equal tones
-       - locks
-       - 4.20 mV
-       - 0.50 mV
-     * - ff_hot
-       - switch running
-       - locks
-       - 1.97 mV
-       - 0.50 mV
-     * - ss_cold_high_hv
-       - equal tones
-       - locks, noise-limited
-       - 0.10 mV
-       - 0.41 mV
-     * - ss_cold_high_hv
-       - switch running
-       - misses (the switch gate slipped once against clk_out)
-       -
-       - 0.41 mV
-
-  With equal tones the chain locks 3 dB under the specified power at the four corners run, one
-  of them under the noise floor. With the switch running it misses at tt, ss_cold and
-  ss_cold_high_hv, so the 3 dB margin holds only at ff_hot. At 150 uW the same bench locks at
-  tt, ss_cold and ff_hot with 12.9 mV or more in the switched cycles, and at ss_cold_high_hv. The chain decks' 0.1 ns step shifts
-  the tank's resonance by 0.53 %, which moves the rectifier's output by tens of percent at the
-  MIM corners (design notes, Coarser steps in the front-end benches), so these figures carry that
-  error as well.
+  periods, which the divider turns into a clk_out duty cycle of up to 52.9 % (``duty`` bench),
+  while clk_out's rising edges stay on the grid. Which half of clk_out gets the short period
+  depends on the divider's state when the orbit settles.
+* Sensitivity. With equal tones the chain locks at 75.2 uW (3 dB under the specified power) and
+  below at every corner and crossing: ``make min-power`` on commit 1423e55, with the narrowed
+  amplifier since replaced, found locks at 37.7 uW at ss_cold and the slow crossings and at
+  4.7 uW at tt, ff_hot and the fast crossings, each stopped where the band-pass amplitude fell
+  under 8 times the amplifier's noise. With the switch running, single chain_backscatter runs of
+  the landed cells at 75.2 uW lock at tt, ss_cold, ff_hot and ff, 80 C, 1.62 V with high passives,
+  and miss at the other four crossings, where the loop settles with one injection pulse every
+  500 ns and the switch's edges 50 to 75 ns after the crest (signoff/pending).
 * The ring's three unit sources are drawn in one row as dummy, 1, 2, 3, dummy, not as a true
   common centroid, so a linear gradient cancels in f0 to first order but not stage by stage.
 * sel of the clock divider must be synchronous to clk.
@@ -691,17 +656,21 @@ Plots and how to make them
      - ``make plots`` after ``make check`` (chain_equal at tt, extracted core). ``make demo``
        writes the same plot to build/chain_tt.png.
    * - lockrange.png
-     - ``make plots`` after ``make check`` and ``make crossing-lockrange``
+     - ``make plots`` after ``make check``, with the other crossings if ``make crossing-lockrange``
+       has run
    * - phase_response.png, phase_noise.png
      - ``make plots`` after ``make check`` (the model bench's run at tt)
    * - layout.png
      - ``make layout-png``
 
+The committed plots come from ``make plots`` after the clean-clone CI of commit 80abbd2, without
+``make crossing-lockrange``, so lockrange.png shows ff_hot_low_lv alone of the crossings.
+
 .. image:: chain_tt.png
    :alt: clk_out and the injection pulses at tt, and each clk_out edge against the 2 MHz grid
 
 .. image:: lockrange.png
-   :alt: Lock range at every corner, mismatch sample and crossing against 3.6 to 4.4 MHz
+   :alt: Lock range at every corner, mismatch sample and ff_hot_low_lv against 3.6 to 4.4 MHz
 
 .. image:: layout.png
    :alt: Layout of the bias, pulse generator, ring and divider

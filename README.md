@@ -16,56 +16,62 @@ The technique is IM2 pulse injection locking, from Z. Chang et al., "A Crystal-L
 
 ## Results
 
-The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit bfd21cb (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml), except those whose Bench names a make target. That CI did not end green, because three of the ten mismatch searches timed out on an overloaded machine (see Run time), and every other row passed. The figures of `make crossing-mismatch`, `make crossing-lockrange` and `make lockmap` come from their runs on commit 9744575, whose core is the same but whose amplifier had one gain stage; they were not rerun for the two-stage amplifier.
+The bias, pulse generator, ring and divider are drawn (layout/core.py) and simulated from the netlist that Magic extracts from their layout. The rectifier, backscatter switch, band-pass and amplifier are schematics with estimated wire and well loads. The corners are tt, ss_cold (ss, 1.62 V, -20 C, low resistors and MIM) and ff_hot (ff, 1.98 V, 80 C, high resistors and MIM), and five crossings (signoff/crossings.toml). The worst value is given. Every figure comes from `.ci/run` in a clean clone of commit 80abbd2 on 8 cores (`signoff run` on signoff/incilock.toml, signoff/core.toml and signoff/crossings.toml), which ended with SIGNOFF PASS, SIGNOFF PASS and SIGNOFF OPEN, except those whose Bench names a make target. The figures of `make crossing-mismatch`, `make crossing-lockrange` and `make lockmap` come from their runs on commit 9744575, whose core had no switch latch and ran 1.8 % faster (f0 3.73 against 3.66 MHz at tt), with the one-stage amplifier; they were not rerun. The figure of `make crossings` comes from its runs recorded in the design notes (Crossings).
 
 | Figure | Worst | Where | Limit | Bench | Kind |
 |---|---|---|---|---|---|
 | Lock, equal tones (slips, 8 to 16 us) | 0 | every corner | 0 | chain_equal | extracted core, schematic front end |
 | Lock, tones 6 dB apart | 0 | every corner | 0 | chain_unequal | extracted core, schematic front end |
 | Lock with the backscatter switch running | 0 | every corner | 0 | chain_backscatter | extracted core, schematic front end |
-| Power of amplifier, pulse generator, ring and divider with ibias | 31.8 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
-| Lowest injection that locks, square-wave drive | 2.77 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
-| Highest injection that locks, square-wave drive | 5.64 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
+| The same at the slow crossing with high passives and 1.98 V | 0 | ss_cold_high_hv | 0 | chain_backscatter | extracted core, schematic front end |
+| Power of amplifier, pulse generator, ring and divider with ibias | 33.4 uW | tt | at most 40 uW | chain_equal | extracted core, schematic amplifier |
+| Lowest injection that locks, square-wave drive | 2.72 MHz | ss_cold | at most 3.6 MHz | lockrange | extracted |
+| Highest injection that locks, square-wave drive | 5.56 MHz | ff_hot | at least 4.4 MHz | lockrange | extracted |
 | The same, stepped to the stretch edges in 2 % steps | locked from 3.2 to 4.8 MHz | every corner | 3.2 and 4.8 MHz (stretch) | lockrange | extracted |
-| The same, 5 mismatch samples at ss_cold and ff_hot | 2.89 and 5.64 MHz (seven samples in CI, three rerun, see Run time) | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
-| The same at the crossing with the least margin | 3.30 and 7.11 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same, 5 mismatch samples at ss_cold and ff_hot | 2.85 and 5.55 MHz | ss_cold, ff_hot | 3.6 and 4.4 MHz | lockrange | extracted |
+| The same at the crossing with the least margin | 3.23 and 6.95 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | lockrange | extracted |
 | The same, 5 mismatch samples there | 3.43 and 7.13 MHz | ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-mismatch` | extracted |
 | The same at all five crossings | 2.24 to 3.28 and 4.87 to 7.11 MHz | ss_cold_high_hv, ff_hot_low_lv | 3.6 and 4.4 MHz | `make crossing-lockrange` | extracted |
 | Holes in the lock map, 2 % steps across the whole window | none | tt, ss_cold, ff_hot | none | `make lockmap` | extracted |
-| clk_out duty cycle at 3.6 and 4.4 MHz | 49.9 to 50.2 % | ff_hot, ss_cold | 45 to 55 % | lockrange | extracted |
-| The same at the crossings | 46.8 to 50.5 % | ss_cold_high, ff_hot_low_lv | 45 to 55 % | duty, lockrange | extracted |
-| Model's edges from the core's phase response, distance from the transistor edges | 1.0 and 3.5 % of the width | tt | at most 10 % | model | model against extracted |
-| Model's window | 2.67 to 5.74 MHz | tt | 3.6 to 4.4 MHz | phase_response | model |
-| clk_out phase noise at 10 kHz, locked (stretch), ring and amplifier | -104.6 dBc/Hz (amplifier alone -138.8) | tt | at most -90 dBc/Hz | model | model estimate from .noise |
-| Free-running ring frequency at tt | 3.73 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
-| Free-running ring frequency over corners and crossings | 3.11 to 4.53 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
-| Pulse width over stage delay T0, corners and crossings | 0.92 to 1.04 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
+| clk_out duty cycle at 3.6 and 4.4 MHz | 49.9 to 50.6 % | ss_cold, tt | 45 to 55 % | lockrange | extracted |
+| The same at the crossings | 50.2 to 52.9 % | ff_hot_low, ss_cold_high | 45 to 55 % | duty, lockrange | extracted |
+| Model's edges from the core's phase response, distance from the transistor edges | 0.96 and 5.86 % of the width | tt | at most 10 % | model | model against extracted |
+| Model's window | 2.64 to 5.57 MHz | tt | 3.6 to 4.4 MHz | phase_response | model |
+| clk_out phase noise at 10 kHz, locked (stretch), ring and amplifier | -105.3 dBc/Hz (amplifier alone -142.2) | tt | at most -90 dBc/Hz | model | model estimate from .noise |
+| Free-running ring frequency at tt | 3.66 MHz | tt | 3.6 to 3.9 MHz | ring_free | extracted |
+| Free-running ring frequency over corners and crossings | 3.06 to 4.43 MHz | ss_cold_high_hv, ff_hot_low_lv | 2.8 to 5.0 MHz | ring_free | extracted |
+| Pulse width over stage delay T0, corners and crossings | 0.90 to 1.02 | ff_hot_lv, ss_cold | 0.8 to 1.25 | pulse_width | extracted |
 | Bias reference leg current | 0.979 uA | ss_cold | 0.9 to 1.1 uA | bias_mirror | extracted |
 | osc edges per clk_out edge, and per switch-drive edge | 2 | every corner | 2 | divider_ratio | extracted |
 | DRC errors (KLayout deck and Magic) and LVS | 0, match | four cells | 0, match | core.toml | layout |
-| Amplifier bias loop phase margin, each stage | 74.5 deg | ff_hot | at least 60 deg | amp_loop | schematic |
-| Amplifier settling from the supply ramp, each stage | 2.96 us | ff_hot | at most 4 us | amp_startup | schematic |
-| Amplifier edges from 0.6 mV at the band-pass output | 16 of 16, rise 1.45 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
-| The same, 5 mismatch samples | 16 of 16, rise 1.66 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
-| amp_floor's drive over the noise from 2.5 to 15 MHz at the band-pass output | 9.08, and 8.05 at the crossings | ss_cold, ff_hot_low_lv | at least 8 | amp_noise | schematic |
-| Amplifier supply current | 5.51 uA | tt | at most 6 uA | amp_floor | schematic |
-| Band-pass output in switched backscatter cycles | 9.19 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
-| 4 MHz ripple on vdc, switch open | 220 mV | tt | at least 200 mV | rect_ripple | schematic |
-| vdc time constant with 100 kohm and 1 pF | 0.21 us | ss_cold | at most 0.45 us | rect_ripple | schematic |
-| Backscatter depth, switch held | 3.10 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
-| Lock with the switch running at the crossing with the least band-pass signal | 0 slips, 1.43 mV switched | ss_cold_high_hv | 0 | chain_backscatter | extracted core, schematic front end |
-| Lock 3 dB under the specified power (75.2 uW) | equal tones: locks; switch running: misses | tt, ss_cold, ss_cold_high_hv | aim, no row | `make min-power` | extracted core, schematic front end |
+| Amplifier bias loop phase margin, each stage | 73.2 deg | tt | at least 60 deg | amp_loop | schematic |
+| Amplifier settling from the supply ramp, each stage | 3.08 us | ff_hot | at most 4 us | amp_startup | schematic |
+| Amplifier edges from 0.6 mV at the band-pass output | 16 of 16, rise 1.31 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
+| The same, 5 mismatch samples | 16 of 16, rise 1.43 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
+| amp_floor's drive over the noise from 0.1 to 100 MHz at the band-pass output | 8.10 | ff_hot | at least 8 | amp_noise | schematic |
+| The same at the crossings | 7.26 (open, signoff/pending) | ff_hot_low_lv | at least 8 | amp_noise | schematic |
+| Amplifier supply current, 0.6 mV at 4 MHz at the band-pass output | 5.80 uA | tt | at most 6 uA | amp_floor | schematic |
+| Amplifier edges in 16 IM2 cycles with the switch running, pulse generator as load | 16 | every corner | 16 | rect_ripple | schematic, extracted load |
+| Smallest IM2 cycle at the band-pass output with the switch running | 68.4 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
+| The same at the crossings | 46.1 mV | ss_cold_high_hv | at least 6 mV | `make crossings` | schematic |
+| Amplitude of vdc's 4 MHz component, and its peak-to-peak swing in an IM2 cycle over vdc, switch open | 367 mV, 43.7 % | tt | at least 200 mV and 40 % | rect_ripple | schematic |
+| vdc with 100 kohm and 1 pF, switch open | 0.77 V | ff_hot | at least 0.5 V | rect_ripple | schematic |
+| vdc time constant with 100 kohm and 1 pF | 0.17 us | ff_hot | at most 0.45 us | rect_ripple | schematic |
+| Backscatter depth, the rectifier's input power with the switch held open over held shut | 3.93 dB | ff_hot | at least 3.0 dB | backscatter_depth | schematic |
+| The same at the fast crossings at 1.62 V | 3.15 dB | ff_hot_lv | at least 3.0 dB | backscatter_depth | schematic |
+| Lock 3 dB under the specified power (75.2 uW), switch running | locks at tt, ss_cold, ff_hot, ff_hot_lv; misses at the other four crossings | | aim, no row | chain_backscatter, single signoff sim runs | extracted core, schematic front end |
+| Lowest locking power, equal tones | 37.7 uW or less | every corner and crossing | aim, no row | `make min-power` (commit 1423e55) | extracted core, schematic front end |
 | Clock divider logic: bench failures, unknowns after reset | 0, 0 | Icarus | 0 | clkdiv_sim | RTL |
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
 | Clock divider logic: violations after detailed routing | 0 | sky130hd | 0 | clkdiv_flow | routed layout |
 
-The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 30.9 uW into its load at tt and 7.0 uW at ss_cold (datasheet, Power balance).
+The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 30.4 uW into its load at tt and 6.2 uW at ff_hot (datasheet, Power balance). The core's power and the amplifier's current are drawn with the reader's tones present. Without an IM2 tone, as whenever the reader pauses, the amplifier's squaring replica and output inverters rest at their trip points and the core draws more. The power that the tag draws from the reader changes much less than the backscatter depth, which is the rectifier's own input power.
 
-The rows still open are listed with their reasons in [signoff/pending](signoff/pending). The rectifier's devices are wide, so that vdc holds at least 0.60 V at every corner and crossing (1.74 V at tt) although the MIM corner detunes the coil's tank (rect_ripple, schematic). The backscatter switch gives 2.77 dB at ff, 80 C, 1.62 V with high passives against 3 dB, and `make min-power` has not been rerun for the wide rectifier. The datasheet states these limits in full.
+The backscatter switch changes state near the crest of the IM2 envelope, where each IM2 cycle sees it closed for about half its conduction, so the cycles charge vdc alike and the amplifier gives an edge in each. The divider takes that timing from the ring's second stage. The rows still open are listed with their reasons in [signoff/pending](signoff/pending): the amplifier's noise margin over its whole band at the three fast, hot crossings, and lock with the switch running 3 dB under the specified power at four crossings. The datasheet states these limits in full.
 
-![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid](doc/chain_tt.png)
+![clk_out and the injection pulses at the end of the run, and each clk_out edge against the 2 MHz grid (chain_equal at tt in the CI of commit 80abbd2, extracted core, schematic front end)](doc/chain_tt.png)
 
-![Lock range at every corner, mismatch sample and crossing against 3.6 to 4.4 MHz](doc/lockrange.png)
+![Lock range at every corner, mismatch sample and at ff_hot_low_lv against 3.6 to 4.4 MHz (lockrange in the CI of commit 80abbd2, extracted core)](doc/lockrange.png)
 
 ## Using the project
 
