@@ -404,7 +404,7 @@ corners.
      - amp_noise
      - schematic
    * - Amplifier supply current, 0.6 mV at 4 MHz at the band-pass output
-     - 5.80 uA
+     - 5.79 uA
      - tt
      - at most 6 uA
      - amp_floor

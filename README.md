@@ -50,7 +50,7 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | The same, 5 mismatch samples | 16 of 16, rise 1.43 ns | ss_cold | 16, at most 2 ns | amp_floor | schematic, extracted load |
 | amp_floor's drive over the noise from 0.1 to 100 MHz at the band-pass output | 8.10 | ff_hot | at least 8 | amp_noise | schematic |
 | The same at the crossings | 7.26 (open, signoff/pending) | ff_hot_low_lv | at least 8 | amp_noise | schematic |
-| Amplifier supply current, 0.6 mV at 4 MHz at the band-pass output | 5.80 uA | tt | at most 6 uA | amp_floor | schematic |
+| Amplifier supply current, 0.6 mV at 4 MHz at the band-pass output | 5.79 uA | tt | at most 6 uA | amp_floor | schematic |
 | Amplifier edges in 16 IM2 cycles with the switch running, pulse generator as load | 16 | every corner | 16 | rect_ripple | schematic, extracted load |
 | Smallest IM2 cycle at the band-pass output with the switch running | 68.4 mV | ss_cold | at least 6 mV | rect_ripple | schematic |
 | The same at the crossings | 46.1 mV | ss_cold_high_hv | at least 6 mV | `make crossings` | schematic |
@@ -88,9 +88,9 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The clean-clone CI of commit bfd21cb is not a budget measurement and did not end green. Beside it, three scratch simulations of the rectifier work ran throughout and eight chain runs of `make min-power` for 22 minutes, so up to 19 simulations shared the 8 cores. signoff/core.toml and signoff/crossings.toml ended with SIGNOFF PASS. In signoff/incilock.toml the lock-range searches of ff_hot's mismatch samples 1 to 3 were stopped by signoff's time-out part-way through their edge runs and gave no figure, so that configuration did not pass; every row that the other runs feed passed, and the figures above come from them. That run took 74 min 33 s and 324 min of CPU under that load. signoff's time-out for the lock-range benches is now 60 minutes (signoff/incilock.toml, signoff/crossings.toml), which that CI run did not have, and a rerun of CI on a quiet machine is the next step. The three searches that timed out were rerun on the same commit with `signoff sim signoff/incilock.toml lockrange --corner ff_hot --samples 3`, which also reran ff_hot itself and gave its CI figures again: the samples locked from 2.68 to 2.78 MHz up to 5.67 to 5.91 MHz, inside the worst of the other seven, in 540 to 565 s of CPU each. Against the ledger below, this commit adds amp_noise at the three corners and five crossings, five amp_floor samples at ss_cold, one chain_backscatter run at ss_cold_high_hv and a 3 us front-end run in the model bench, and bisects the searches' edges to 40 kHz in place of 10 kHz, which cut a search from 33 to 44 runs to 29 to 42 in the searches that finished.
+The whole of `.ci/run` in a clean clone of commit 75fdae0, whose cells, benches and checks are those of commit 80abbd2, took 56 min 26 s on this machine's 8 cores with nothing else running and 381 min of CPU (22888 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS, SIGNOFF PASS and SIGNOFF OPEN. Since the ledger below was measured, CI has gained rows, among them amp_noise at the corners and crossings, five amp_floor samples and a chain_backscatter run at ss_cold_high_hv. The ledger was not remeasured by bench, this CI was not run held to two cores, and CI stays over its budgets (signoff/pending, ci_time).
 
-The figures below are the last clean measurements.
+The figures below are the last measurements by bench.
 
 The whole of `.ci/run` in a clean clone of commit 9744575 took 43 min 21 s on this machine's 8 cores and 300 min of CPU (17916 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS for all three configurations. The same CI of commit ad14703, which differs from it only in the order of the benches in signoff/incilock.toml, held to two cores (`taskset -c 0,1`, the system's Python 3.13 first on the path) took 115 min 50 s and 227 min of CPU, and ended with SIGNOFF PASS for all three configurations and the same figures. The budgets are 30 min on 8 cores, 180 min of CPU and 100 min held to two cores, so CI is over them on this machine and the item stands in signoff/pending (ci_time).
 
