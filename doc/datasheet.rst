@@ -202,8 +202,9 @@ power into its 100 kohm load than the amplifier, pulse generator, ring and divid
 at every corner, so vdc cannot run the core. vdc is the tag's harvested supply for a regulator
 elsewhere. The figures come from the CI run named under Results. The core's power, here and under
 Results, and the amplifier's current are drawn with the reader's tones present. Without an IM2
-tone, as whenever the reader pauses, the amplifier's squaring replica and output inverters rest
-at their trip points and the core draws more.
+tone, as whenever the reader pauses, the squaring replica rests at its trip point, the first
+output inverter conducts through both its devices, and the amplifier draws 9.54 uA at tt
+(amp_floor with its drive set to 1 nV in a copy of the deck, schematic, outside CI).
 
 .. list-table::
    :header-rows: 1

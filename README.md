@@ -65,7 +65,7 @@ The bias, pulse generator, ring and divider are drawn (layout/core.py) and simul
 | Clock divider logic: setup and hold slack, slow and fast corners, 5 % derate | 396.3 and 0.11 ns | sky130hd | at least 0 | clkdiv_flow | routed layout |
 | Clock divider logic: violations after detailed routing | 0 | sky130hd | 0 | clkdiv_flow | routed layout |
 
-The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 30.4 uW into its load at tt and 6.2 uW at ff_hot (datasheet, Power balance). The core's power and the amplifier's current are drawn with the reader's tones present. Without an IM2 tone, as whenever the reader pauses, the amplifier's squaring replica and output inverters rest at their trip points and the core draws more. The power that the tag draws from the reader changes much less than the backscatter depth, which is the rectifier's own input power.
+The lock-range search steps 3.6 to 4.4 MHz in 40 kHz steps, and at the three corners on to 3.2 and 4.8 MHz in 2 % steps. A printed edge beyond those is the edge next to the one that the ring's free-running frequency predicts, bisected to 40 kHz in the lock-range bench (10 kHz in the model bench), and the span between was not stepped in CI; `make lockmap` steps it. The core draws its power from vdd, because the rectifier delivers 30.4 uW into its load at tt and 6.2 uW at ff_hot (datasheet, Power balance). The core's power and the amplifier's current are drawn with the reader's tones present. Without an IM2 tone, as whenever the reader pauses, the squaring replica rests at its trip point, the first output inverter conducts through both its devices, and the amplifier draws 9.54 uA at tt (amp_floor with its drive set to 1 nV in a copy of the deck, schematic, outside CI). The power that the tag draws from the reader changes much less than the backscatter depth, which is the rectifier's own input power.
 
 The backscatter switch changes state near the crest of the IM2 envelope, where each IM2 cycle sees it closed for about half its conduction, so the cycles charge vdc alike and the amplifier gives an edge in each. The divider takes that timing from the ring's second stage. The rows still open are listed with their reasons in [signoff/pending](signoff/pending): the amplifier's noise margin over its whole band at the three fast, hot crossings, and lock with the switch running 3 dB under the specified power at four crossings. The datasheet states these limits in full.
 
