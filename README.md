@@ -88,7 +88,7 @@ Other targets: `make sim BENCH=ring_free CORNER=ss_cold` runs one bench at one c
 
 ## Run time
 
-The whole of `.ci/run` in a clean clone of commit 75fdae0, whose cells, benches and checks are those of commit 80abbd2, took 56 min 26 s on this machine's 8 cores with nothing else running and 381 min of CPU (22888 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS, SIGNOFF PASS and SIGNOFF OPEN. Since the ledger below was measured, CI has gained rows, among them amp_noise at the corners and crossings, five amp_floor samples and a chain_backscatter run at ss_cold_high_hv. The ledger was not remeasured by bench, this CI was not run held to two cores, and CI stays over its budgets (signoff/pending, ci_time).
+The whole of `.ci/run` in a clean clone of commit 5ff4967, whose cells, benches and checks are those of commit 80abbd2, took 81 min 48 s on this machine's 8 cores with nothing else running and 589 min of CPU (35343 s of user and system time, `time bash .ci/run` with an empty HOME), and ended with SIGNOFF PASS, SIGNOFF PASS and SIGNOFF OPEN. One chain_equal run at tt alone, from that CI's deck, took 278 s of CPU right after it, so this CI is 127 units. The same cells and checks took 56 min 26 s and 381 min of CPU in the clean-clone CI of commit 75fdae0 earlier the same day, when the machine ran faster; that chain_equal unit was not measured. Since the ledger below was measured, CI has gained rows, among them amp_noise at the corners and crossings, five amp_floor samples and a chain_backscatter run at ss_cold_high_hv. The ledger was not remeasured by bench. Neither CI was run held to two cores: at the 0.76 of the 8-core CPU that the two-core run of commit ad14703 took, it would need about 224 min, past the 120-minute stop; CI stays over its budgets (signoff/pending, ci_time).
 
 The figures below are the last measurements by bench.
 
